@@ -1,0 +1,52 @@
+LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC := build/logic
+RTL := rtl/eupnix_clock_gate.sv rtl/eupnix_ctrl.sv
+PORTS := clk pd cmp samp b cmpclk rs integ rsttop irst boost dump up dn code valid ready
+CONFIGS := signoff/eupnix.toml signoff/gm_core.toml
+
+.PHONY: all setup logic test check signoff run clean
+
+all: logic
+
+setup:
+	bash tools/install.sh
+
+logic: $(LOGIC)/eupnix_ctrl.so $(LOGIC)/eupnix_ctrl_cells.spice
+
+# d_cosim library; vlnggen names it after a .v source, and there is none
+$(LOGIC)/eupnix_ctrl.so: $(RTL) rtl/eupnix_ctrl_cosim.sv
+	rm -rf $(LOGIC)/cosim && mkdir -p $(LOGIC)/cosim
+	cd $(LOGIC)/cosim && ngspice -- vlnggen --top-module eupnix_ctrl_cosim \
+		$(addprefix $(CURDIR)/,$(RTL) rtl/eupnix_ctrl_cosim.sv) < /dev/null > vlnggen.log 2>&1
+	printf '/* Generated code: do not edit. */\nVL_DATA(,out_a,23,0)\nVL_DATA(,out_b,23,0)\n' \
+		| cmp -s - $(LOGIC)/cosim/_obj_dir/outputs.h \
+		|| { echo "vlnggen wrote the outputs in another order; see $(LOGIC)/cosim/_obj_dir/outputs.h"; exit 1; }
+	test -f $(LOGIC)/cosim/.so || { tail -20 $(LOGIC)/cosim/vlnggen.log; exit 1; }
+	mv $(LOGIC)/cosim/.so $@
+
+# kit cells for the power-down and power benches
+$(LOGIC)/eupnix_ctrl.json: $(RTL) flow/synth.tcl
+	mkdir -p $(LOGIC)
+	LIBERTY=$(LIBERTY) OUT=$(LOGIC) TMPDIR=/tmp yosys -q -c flow/synth.tcl > $(LOGIC)/synth.log 2>&1 \
+		|| { tail -20 $(LOGIC)/synth.log; exit 1; }
+
+$(LOGIC)/eupnix_ctrl_cells.spice: $(LOGIC)/eupnix_ctrl.json tools/mapped_spice.py
+	python3 tools/mapped_spice.py $< $(KIT_SPICE) $@ --order "$(PORTS)"
+
+test:
+	python3 -m pytest -q tests
+
+signoff: logic
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: logic test signoff
+
+# the modulator at the typical corner, printing its codes
+run: logic
+	signoff sim signoff/eupnix.toml dc_transfer --corner tt
+	@awk '{printf "%s%s", $$2, (NR % 40 ? " " : "\n")} END {print ""}' \
+		build/signoff/eupnix.sim.dc_transfer/spec/dc_transfer/tt/codes_sampled.txt
+
+clean:
+	rm -rf build

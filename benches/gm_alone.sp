@@ -1,0 +1,59 @@
+gm_core alone, differential DC transfer and Gm flatness
+
+* parameters
+.param vcm=0.5 vout=0.9 ibias=2u
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+* sources
+vcm cm 0 {vcm}
+vhalf inp_src cm dc 0
+einv inn_src cm cm inp_src 1
+rinp inp_src inp 10k
+rinn inn_src inn 10k
+ibias vdd ib_src {ibias}
+rbias_out vdd ib_src 100meg
+rbias ib_src ib 1k
+voutp outp 0 {vout}
+voutn outn 0 {vout}
+
+* DUT
+xdut inp inn outp outn ib pd vdd vss gm_core
+
+* control
+.control
+set num_threads=1
+* the central difference needs the output currents to about 1 pA: tight tolerances, and
+* a high per-point iteration limit so that no sweep point falls back to gmin stepping
+option reltol=1e-6 abstol=1e-15 vntol=1e-9 itl2=500
+dc vhalf -0.1025 0.1025 0.00125
+let vin = v(inp_src, inn_src)
+let idiff = (i(voutp) - i(voutn))/2
+let n = length(vin)
+let gm = vector(n)*0
+let k = 1
+while k < n - 1
+  let gm[k] = (idiff[k+1] - idiff[k-1])/(vin[k+1] - vin[k-1])
+  let k = k + 1
+end
+let kzero = (n - 1)/2
+let gm0 = gm[kzero]
+let dev = 0
+let k = 1
+while k < n - 1
+  let d = abs(gm[k] - gm0)/gm0*100
+  if d > dev
+    let dev = d
+  end
+  let k = k + 1
+end
+let gm_us_value = gm0*1e6
+echo "gm_us = $&gm_us_value"
+echo "gm_dev_pct = $&dev"
+wrdata gm_sweep vin idiff gm
+.endc
+.end

@@ -1,0 +1,61 @@
+gm_core fed by the bias generator, differential DC transfer and Gm flatness
+
+* parameters
+.param vcm=0.5 vout=0.9
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+vboost boost_drive 0 0
+rboost boost_drive boost 1k
+
+* sources
+vcm cm 0 {vcm}
+vhalf inp_src cm dc 0
+einv inn_src cm cm inp_src 1
+rinp inp_src inp 10k
+rinn inn_src inn 10k
+voutp outp 0 {vout}
+voutn outn 0 {vout}
+
+* DUT
+xbias vdd vss pd boost vmid ib ib_cmfb ib_sar bias_gen
+xdut inp inn outp outn ib pd vdd vss gm_core
+
+* loads
+* stand-ins for the bias diodes of the common-mode loop and the residue ota
+xib_cmfb_standin ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xib_sar_standin ib_sar ib_sar vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* control
+.control
+set num_threads=1
+* the central difference needs the output currents to about 1 pA: tight tolerances, and
+* a high per-point iteration limit so that no sweep point falls back to gmin stepping
+option reltol=1e-6 abstol=1e-15 vntol=1e-9 itl2=500
+dc vhalf -0.1025 0.1025 0.00125
+let vin = v(inp_src, inn_src)
+let idiff = (i(voutp) - i(voutn))/2
+let n = length(vin)
+let gm = vector(n)*0
+let k = 1
+while k < n - 1
+  let gm[k] = (idiff[k+1] - idiff[k-1])/(vin[k+1] - vin[k-1])
+  let k = k + 1
+end
+let kzero = (n - 1)/2
+let gm0 = gm[kzero]
+let dev = 0
+let k = 1
+while k < n - 1
+  let d = abs(gm[k] - gm0)/gm0*100
+  if d > dev
+    let dev = d
+  end
+  let k = k + 1
+end
+echo "gm_dev_pct = $&dev"
+.endc
+.end
