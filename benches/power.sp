@@ -3,7 +3,7 @@ active power of the whole modulator with the mapped logic
 * parameters
 .param tclk=48.828125n tsample=781.25n trelease=100n
 .param tfrom={trelease + 8*tsample}
-.param tstop={trelease + 16*tsample}
+.param tstop={trelease + 12*tsample}
 .csparam tfrom={tfrom}
 .csparam tstop={tstop}
 
@@ -39,8 +39,8 @@ xlogic clk pd cmp samp b3 b2 b1 b0 cmpclk rs integ rsttop irst boost dump
 .control
 set num_threads=1
 save i(vsupply) v(vdd)
-tran 1n $&tstop
-* eight whole samples after the integrator reset has ended
+tran 12.20703125n $&tstop
+* four whole samples after the integrator reset has ended
 meas tran supply avg i(vsupply) from=$&tfrom to=$&tstop
 meas tran level avg v(vdd) from=$&tfrom to=$&tstop
 let active_uw = -supply*level*1e6

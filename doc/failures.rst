@@ -32,6 +32,51 @@ Unit charge low
    A 6.5 um square MIM gave C_u,eff = 91.7 fF with the switches' junctions
    and the wire estimate. A 6.8 um square gives 99.86 fF at tt.
 
+Gm-C front end
+--------------
+
+Common-mode offset of 30 to 50 mV
+   The cmfb mirror units had different widths, which fall in different model
+   bins, and their tail drains sat at different voltages. Equal unit devices
+   and a drain resistor on the reference branch removed the offset.
+
+No model for a long NMOS
+   An nfet_01v8 of L = 28 um has no model bin (the longest is 20 um); ngspice
+   stops with no valid model name. Devices are kept at L = 20 um or less.
+
+False Gm deviation from solver tolerances
+   With ngspice's default tolerances some points of the DC sweep fell back to
+   gmin stepping, which left about 15 pA of noise in the differentiated output
+   current, so gm_dev_pct read 0.56% with mismatch. The Gm decks set
+   reltol = 1e-6, vntol = 1e-9 and itl2 = 500.
+
+Gm flatness limited by the mirror cascode
+   A 1 mV offset on the mirror cascode cost 0.03% of Gm flatness. The cascode
+   is now 24/4, and the mirror devices run in weak inversion at 2.5 uA with
+   400 um^2 each.
+
+Gm deviation of 1.1% at ss_cold
+   The source-node current source was left with 0.18 V. L = 8 units, a
+   degeneration drop of 0.12 V instead of 0.2 V and wider input fingers fixed
+   it.
+
+Gm deviation of 2.0% at ff_hot
+   Every bias level was a current-times-resistor drop, which rises by about
+   18% from tt to ff_hot, while the source node at the low end of the sweep
+   falls from 0.80 to 0.62 V with the input device's smaller gate-source drop.
+   The input device was left with 0.11 V and the shunt cascode with 45 mV.
+   The unit sinks now drop 0.15 V instead of 0.25 V, the input drains sit at
+   0.30 V instead of 0.42 V, the shunt and mirror degeneration is 75 kOhm
+   instead of 100 kOhm and their cascode level 0.46 V instead of 0.52 V
+   (gm_dev_pct 0.029% at ff_hot). Lowering the drain level alone first pushed
+   the sinks into triode, and the folded-cascode devices' flicker then raised
+   the noise to 30 uVrms at ss_hot. The fix costs noise margin: 24.2 uVrms at
+   ss_hot, against 21.8 before.
+
+Larger folded cascodes
+   Folded-cascode devices of W = 16, L = 4, tried against their flicker, cost
+   phase margin (stab_gm 43.0 degrees at ff_hot) and were not kept.
+
 Quantizer
 ---------
 
@@ -86,5 +131,5 @@ Logic on kit cells too slow to simulate
    The mapped logic (141 cells) costs 75 to 100 CPU seconds a sample in
    ngspice, and the whole circuit with the logic in d_cosim about 9 to 17 s a
    sample, against 2 to 8 s in the plan. The whole-circuit records were cut
-   (dc_transfer 16 + 64 + 8 + 64 samples, wakeup 48 + 32, power 8 + 8), and
+   (dc_transfer 16 + 64 + 8 + 64 samples, wakeup 48 + 32, power 8 + 4), and
    the global reltol of 1e-4, which doubled the cost, was dropped.

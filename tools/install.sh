@@ -10,7 +10,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   apt-get update -q
   apt-get install -y -q make g++ patch rsync
 fi
-python3 -m pip install -q --disable-pip-version-check numpy pytest
+python3 -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
 
 for tool in ngspice verilator yosys signoff; do
   command -v "$tool" > /dev/null || { echo "$tool is not on PATH" >&2; exit 1; }
