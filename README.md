@@ -15,7 +15,25 @@ Figures are from the schematic (no block is drawn yet), at the typical corner un
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-RESULT_ROWS
+| (main function) function_typical | 35 to 90 % FS | 47.56 | | met |
+| (main function) function_corners | 35 to 90 % FS | 47.56 | 39.45 (ss_hot) | met |
+| (1) noise, 10 Hz to 10 kHz, estimate from .noise | at most 25 uVrms | 20.84 | 24.23 (ss_hot) | met |
+| (2) gm_linearity | at most 0.1 % | 0.0019 | 0.029 (ff_hot) | met |
+| (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.050 | met |
+| (3) sndr, on the model | at least 66 dB | | | not built |
+| (4) wakeup | at most 25 us | 18.39 | 18.39 (tt, ss_cold, ff_hot) | met |
+| (5) pd_current, clock running | at most 2 uA | 0.145 | 0.341 (ff_hot) | met |
+| (6) active_power | at most 110 uW | 66.66 | | met |
+| (7) model_agreement | at most 0.3 % FS | | | not built |
+| gm_loop_stability | at least 45 deg | 57.1 | 56.3 (ss_cold) | met |
+| cmfb_stability | at least 45 deg | 58.3 | 52.5 (ff_hot) | met |
+| ota_stability | at least 45 deg | 92.8 | 92.6 | met |
+| bias_startup | at most 5 us | 3.80 | 4.02 (ss_hot) | met |
+| logic_bench, logic_reset, flow rows | | | | not built |
+| pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0026 | 0.0125 (ff_hot at 27 C) | met |
+| dynamic_range, on the model (stretch) | at least 78 dB | | | not built |
+
+Runs: `signoff sim signoff/eupnix.toml BENCH --corner CORNER` for each bench and corner on 2026-12-19, with the netlists of this commit, except function_typical at tt (47.56% FS), which was run before the last change to gm_core's bias levels; gm_linearity_mismatch is `signoff sim ... gm_lin --corner tt --samples 8`. Block figures recorded as goals: C_u,eff 99.86 fF at tt (83.4 to 113.7 fF over the corners, the MIM spread), quantizer residue gain 0.993 at tt (0.934 at ss_cold). The span is 41.8% FS at ss_cold, 39.5% at ss_hot and 43.4% at ff_hot; ff_hot falls below tt, against the 56% that the plan's scaling predicts, which points at the integrator leaking at 85 C (not yet confirmed). The quantizer's residue integrator has no common-mode loop yet, so its noise shaping is weaker at ss_cold than planned (doc/failures.rst).
 
 
 ## Ports
@@ -47,6 +65,10 @@ After pd falls the bias generator runs boosted for 4 samples, the integrators ar
 | eupnix | netlist/eupnix.spice | the analog blocks, with the logic's signals as ports |
 | eupnix_ctrl | rtl/eupnix_ctrl.sv | phases, SAR, thermometer code, sample counter, clock gates |
 
+## Logic in simulation
+
+The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer and wakeup run the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
+
 ## Sign-off
 
 The project is judged by `signoff`, a tool the project needs on the machine; it is not part of this repository. `signoff run signoff/eupnix.toml` judges every row of the specification, and `signoff run signoff/gm_core.toml` the drawn Gm core alone. Only a run whose last line is SIGNOFF PASS is signed off. Every open item, with its reason, is in signoff/pending, which CI prints first.
@@ -60,4 +82,8 @@ On a fresh machine of this project's kind, from the repository root:
 
 `make check` is the command that CI runs (.ci/run).
 
-SIM_COST
+## Simulation cost
+
+One sample (781.25 ns) of the whole circuit with the logic in d_cosim costs 18.8 CPU seconds at tt (the dc_transfer bench's own cpu_s_per_sample, beside eleven other simulations) and about 20 s with all eight cores busy, against the 2 to 8 s the plan expected; a two-sample profile puts it near 9 s on an idle core. The feedback DAC (244 transistors with its drivers) and the quantizer (the comparator's regeneration roughly doubles the Newton iterations) each cost about as much as the rest together. The logic on kit cells adds about 180 s a sample (the power bench, 12 samples in 36 CPU minutes).
+
+The records were cut to keep a CI run within its limit: dc_transfer runs 16 + 64 + 8 + 64 samples, wakeup 48 + 32 and power 8 + 4, and the global reltol of 1e-4, which doubled the cost, was dropped. Projected for one CI run: dc_transfer 4 x 153 samples, wakeup 4 x 81, pdown 8 runs (four corners, and 27 C for the stretch row), power at tt, the block benches and the planted fault, about 450 CPU minutes, or 56 minutes on 8 cores with the dc_transfer runs (about 50 minutes each) on the critical path. CI_MEASURED This is over the 30 minutes that CI aims at, and stands in signoff/pending.
