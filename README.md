@@ -15,8 +15,8 @@ Figures are from the schematic (no block is drawn yet), at the typical corner un
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| (main function) function_typical | 35 to 90 % FS | 47.56 | | met |
-| (main function) function_corners | 35 to 90 % FS | 47.56 | 39.45 (ss_hot) | met |
+| (main function) function_typical | 35 to 90 % FS | 47.46 | | met |
+| (main function) function_corners | 35 to 90 % FS | 47.46 | 39.45 (ss_hot) | met |
 | (1) noise, 10 Hz to 10 kHz, estimate from .noise | at most 25 uVrms | 20.84 | 24.23 (ss_hot) | met |
 | (2) gm_linearity | at most 0.1 % | 0.0019 | 0.029 (ff_hot) | met |
 | (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.050 | met |
@@ -33,7 +33,7 @@ Figures are from the schematic (no block is drawn yet), at the typical corner un
 | pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0026 | 0.0125 (ff_hot at 27 C) | met |
 | dynamic_range, on the model (stretch) | at least 78 dB | | | not built |
 
-Runs: `signoff sim signoff/eupnix.toml BENCH --corner CORNER` for each bench and corner on 2026-12-19, with the netlists of this commit, except function_typical at tt (47.56% FS), which was run before the last change to gm_core's bias levels; gm_linearity_mismatch is `signoff sim ... gm_lin --corner tt --samples 8`. Block figures recorded as goals: C_u,eff 99.86 fF at tt (83.4 to 113.7 fF over the corners, the MIM spread), quantizer residue gain 0.993 at tt (0.934 at ss_cold). The span is 41.8% FS at ss_cold, 39.5% at ss_hot and 43.4% at ff_hot; ff_hot falls below tt, against the 56% that the plan's scaling predicts, which points at the integrator leaking at 85 C (not yet confirmed). The quantizer's residue integrator has no common-mode loop yet, so its noise shaping is weaker at ss_cold than planned (doc/failures.rst).
+Runs: `signoff sim signoff/eupnix.toml BENCH --corner CORNER` for each bench and corner on 2026-12-19, and `signoff run signoff/eupnix.toml` in CI's fresh clone of the same netlists, which gave the same figures (the span at tt, 47.46% FS, is from that run); gm_linearity_mismatch is `signoff sim ... gm_lin --corner tt --samples 8`. Block figures recorded as goals: C_u,eff 99.86 fF at tt (83.4 to 113.7 fF over the corners, the MIM spread), quantizer residue gain 0.993 at tt (0.934 at ss_cold). The span is 41.8% FS at ss_cold, 39.5% at ss_hot and 43.4% at ff_hot; ff_hot falls below tt, against the 56% that the plan's scaling predicts, which points at the integrator leaking at 85 C (not yet confirmed). The quantizer's residue integrator has no common-mode loop yet, so its noise shaping is weaker at ss_cold than planned (doc/failures.rst).
 
 
 ## Ports
