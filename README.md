@@ -33,7 +33,7 @@ Figures are from the schematic (no block is drawn yet), at the typical corner un
 | pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0026 | 0.0125 (ff_hot at 27 C) | met |
 | dynamic_range, on the model (stretch) | at least 78 dB | | | not built |
 
-Runs: `signoff sim signoff/eupnix.toml BENCH --corner CORNER` for each bench and corner on 2026-12-19, and `signoff run signoff/eupnix.toml` in CI's fresh clone of the same netlists, which gave the same figures (the span at tt, 47.46% FS, is from that run); gm_linearity_mismatch is `signoff sim ... gm_lin --corner tt --samples 8`. Block figures recorded as goals: C_u,eff 99.86 fF at tt (83.4 to 113.7 fF over the corners, the MIM spread), quantizer residue gain 0.993 at tt (0.934 at ss_cold). The span is 41.8% FS at ss_cold, 39.5% at ss_hot and 43.4% at ff_hot; ff_hot falls below tt, against the 56% that the plan's scaling predicts, which points at the integrator leaking at 85 C (not yet confirmed). The quantizer's residue integrator has no common-mode loop yet, so its noise shaping is weaker at ss_cold than planned (doc/failures.rst).
+Runs: `signoff sim signoff/eupnix.toml BENCH --corner CORNER` for each bench and corner on 2026-12-19, and `signoff run signoff/eupnix.toml` in CI's fresh clone of the same netlists, which gave the same figures (the span at tt, 47.46% FS, is from that run); gm_linearity_mismatch is `signoff sim ... gm_lin --corner tt --samples 8`. Block figures from `signoff sim` of the dac_charge and residue benches, which no row judges: C_u,eff 99.86 fF at tt (83.4 to 113.7 fF over the corners, the MIM spread), quantizer residue gain 0.993 at tt (0.934 at ss_cold). The span is 41.8% FS at ss_cold, 39.5% at ss_hot and 43.4% at ff_hot; ff_hot falls below tt, against the 56% that the plan's scaling predicts, which points at the integrator leaking at 85 C (not yet confirmed). The quantizer's residue integrator has no common-mode loop yet, so its noise shaping is weaker at ss_cold than planned (doc/failures.rst).
 
 
 ## Ports
@@ -86,4 +86,4 @@ On a fresh machine of this project's kind, from the repository root:
 
 One sample (781.25 ns) of the whole circuit with the logic in d_cosim costs 18.8 CPU seconds at tt (the dc_transfer bench's own cpu_s_per_sample, beside eleven other simulations) and about 20 s with all eight cores busy, against the 2 to 8 s the plan expected; a two-sample profile puts it near 9 s on an idle core. The feedback DAC (244 transistors with its drivers) and the quantizer (the comparator's regeneration roughly doubles the Newton iterations) each cost about as much as the rest together. The logic on kit cells adds about 180 s a sample (the power bench, 12 samples in 36 CPU minutes).
 
-The records were cut to keep a CI run within its limit: dc_transfer runs 16 + 64 + 8 + 64 samples, wakeup 48 + 32 and power 8 + 4, and the global reltol of 1e-4, which doubled the cost, was dropped. Projected for one CI run: dc_transfer 4 x 153 samples, wakeup 4 x 81, pdown 8 runs (four corners, and 27 C for the stretch row), power at tt, the block benches and the planted fault, about 450 CPU minutes, or 56 minutes on 8 cores with the dc_transfer runs (about 50 minutes each) on the critical path. CI_MEASURED This is over the 30 minutes that CI aims at, and stands in signoff/pending.
+The records were cut to keep a CI run within its limit: dc_transfer runs 16 + 64 + 8 + 64 samples, wakeup 48 + 32 and power 8 + 4, and the global reltol of 1e-4, which doubled the cost, was dropped. Projected for one CI run: dc_transfer 4 x 153 samples, wakeup 4 x 81, pdown 8 runs (four corners, and 27 C for the stretch row), power at tt, the block benches and the planted fault, about 450 CPU minutes, or 56 minutes on 8 cores with the dc_transfer runs (about 50 minutes each) on the critical path. The CI run in a fresh clone with an empty HOME took 79 minutes (4734 s) on this 8-core machine on 2026-12-19. This is over the 30 minutes that CI aims at, and stands in signoff/pending.
