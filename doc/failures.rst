@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the first cut was built, with its cause and the fix.
-Figures are from schematic runs at the corner named.
+Figures are from the schematic at the corner named, by `signoff sim` of the
+block's bench or by ngspice runs of scratch copies of that bench with the
+corner's header; none is from a model or an extracted layout.
 
 Bias generator
 --------------
