@@ -12,7 +12,9 @@ all: logic
 setup:
 	bash tools/install.sh
 
-logic: $(LOGIC)/eupnix_ctrl.so $(LOGIC)/eupnix_ctrl_cells.spice
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+logic: $(LOGIC)/eupnix_ctrl.so $(LOGIC)/eupnix_ctrl_cells.spice $(LOGIC)/mapped_equal.log
 
 # d_cosim library; vlnggen names it after a .v source, and there is none
 $(LOGIC)/eupnix_ctrl.so: $(RTL) rtl/eupnix_ctrl_cosim.sv
@@ -34,6 +36,16 @@ $(LOGIC)/eupnix_ctrl.json: $(RTL) flow/synth.tcl
 $(LOGIC)/eupnix_ctrl_cells.spice: $(LOGIC)/eupnix_ctrl.json tools/mapped_spice.py
 	python3 tools/mapped_spice.py $< $(KIT_SPICE) $@ --order "$(PORTS)"
 
+# the mapped netlist on the kit's unit-delay models against the RTL, cycle by cycle
+$(LOGIC)/mapped_equal.log: $(LOGIC)/eupnix_ctrl.json tests/logic/mapped_equiv_tb.sv
+	sed 's/^module eupnix_ctrl(/module eupnix_ctrl_gates(/' $(LOGIC)/eupnix_ctrl_mapped.v > $(LOGIC)/eupnix_ctrl_gates.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC)/mapped_equiv.vvp tests/logic/mapped_equiv_tb.sv $(RTL) \
+		$(LOGIC)/eupnix_ctrl_gates.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v 2> $(LOGIC)/mapped_equiv.warnings
+	vvp -n $(LOGIC)/mapped_equiv.vvp > $(LOGIC)/mapped_equal.run
+	@grep comparisons $(LOGIC)/mapped_equal.run
+	grep -q '^MAPPED EQUAL$$' $(LOGIC)/mapped_equal.run || { head -20 $(LOGIC)/mapped_equal.run; exit 1; }
+	mv $(LOGIC)/mapped_equal.run $@
+
 test:
 	python3 -m pytest -q tests
 
@@ -42,11 +54,10 @@ signoff: logic
 
 check: logic test signoff
 
-# the modulator at the typical corner, printing its codes
+# the modulator at +100 mV and the typical corner for 24 samples, printing its codes
 run: logic
-	signoff sim signoff/eupnix.toml dc_transfer --corner tt
-	@awk '{printf "%s%s", $$2, (NR % 40 ? " " : "\n")} END {print ""}' \
-		build/signoff/eupnix.sim.dc_transfer/spec/dc_transfer/tt/codes_sampled.txt
+	signoff sim signoff/eupnix.toml dc_point --corner tt
+	@grep -E 'codes|mean_code' build/signoff/eupnix.sim.dc_point/spec/dc_point/tt/command.log
 
 clean:
 	rm -rf build

@@ -53,9 +53,21 @@ def corner():
         raise SystemExit(f"{error.args[0]} is not set; run this bench through signoff") from None
 
 
-def write(bench, folder, header, netlist):
+def set_params(lines, params):
+    """The lines with the named .param values replaced; each name must be there."""
+    lines = list(lines)
+    for name, value in params.items():
+        pattern = re.compile(rf"(?i)(^\s*\.param\b.*?\s){re.escape(name)}\s*=\s*\S+")
+        hits = [index for index, line in enumerate(lines) if pattern.search(line)]
+        if len(hits) != 1:
+            raise ValueError(f".param {name} is set {len(hits)} times in the deck, not once")
+        lines[hits[0]] = pattern.sub(lambda match: f"{match[1]}{name}={value}", lines[hits[0]])
+    return lines
+
+
+def write(bench, folder, header, netlist, params=None):
     """bench.sp after the corner's header and the cells, as run.sp in folder."""
-    body = inline(ROOT / "benches" / f"{bench}.sp")
+    body = set_params(inline(ROOT / "benches" / f"{bench}.sp"), params or {})
     title, rest = body[0], body[1:]
     deck = [title, f".include {header}", f".include {netlist}", *kit_cells(rest, netlist), *rest]
     path = folder / "run.sp"
@@ -64,13 +76,21 @@ def write(bench, folder, header, netlist):
     return path
 
 
-def run(deck):
-    """ngspice in batch mode in the deck's folder; returns the CPU seconds it took."""
+def run(*decks):
+    """ngspice in batch mode, one process a deck in its own folder, all at once; returns the CPU seconds they took."""
     start = os.times()
-    with open(deck.with_suffix(".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+    runs = []
+    for deck in decks:
+        log = open(deck.with_suffix(".log"), "w")
+        runs.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)))
+    failures = []
+    for deck, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = deck.with_suffix(".log").read_text(errors="replace")
+        if code != 0 or re.search(r"(?im)^\s*(error|fatal)|simulation interrupted|timestep too small", text):
+            failures.append(f"ngspice failed on {deck} (exit {code}); see {deck.with_suffix('.log')}")
+    if failures:
+        raise SystemExit("\n".join(failures))
     finish = os.times()
-    text = deck.with_suffix(".log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|simulation interrupted|timestep too small", text):
-        raise SystemExit(f"ngspice failed on {deck} (exit {result.returncode}); see {deck.with_suffix('.log')}")
     return (finish.children_user + finish.children_system) - (start.children_user + start.children_system)

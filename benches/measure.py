@@ -111,3 +111,28 @@ def is_alive(codes):
     """A running loop at a DC input toggles between codes and keeps off the rails."""
     codes = np.asarray(codes)
     return len(np.unique(codes)) > 1 and not np.all(codes == 0) and not np.all(codes == FULL_SCALE - 1)
+
+
+def falling_edge(time, signal, vdd, after=0.0):
+    """Time of the first fall through half the supply after a given time."""
+    time = np.asarray(time, dtype=float)
+    high = np.asarray(signal, dtype=float) > 0.5 * vdd
+    falls = np.flatnonzero(high[:-1] & ~high[1:] & (time[1:] > after))
+    if len(falls) == 0:
+        raise MeasureError(f"no falling edge after {after * 1e6:.3f} us")
+    index = falls[0]
+    level = 0.5 * vdd
+    v0, v1 = signal[index], signal[index + 1]
+    return float(time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index]))
+
+
+def release_error_pct(time, node, release, final):
+    """How far a node is at release from its mean over the record after final, in percent of that mean."""
+    time = np.asarray(time, dtype=float)
+    node = np.asarray(node, dtype=float)
+    if not time[0] <= release < final < time[-1]:
+        raise MeasureError(f"release at {release * 1e6:.3f} us and final from {final * 1e6:.3f} us lie outside the record")
+    settled = float(np.mean(node[time >= final]))
+    if settled == 0:
+        raise MeasureError("the node's final value is zero")
+    return abs(float(np.interp(release, time, node)) - settled) / abs(settled) * 100

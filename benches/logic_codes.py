@@ -1,0 +1,50 @@
+"""Checks the mapped logic's outputs in a whole-circuit run: one valid a sample, clean codes, ready as expected."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+BITS = ["code3", "code2", "code1", "code0"]
+
+
+def check(folder, vdd, samples, ready_high):
+    """Problems found in codes.txt, and the codes read."""
+    columns = measure.read_columns(folder / "codes.txt", BITS + ["valid", "ready"])
+    _, codes = measure.sample_codes(columns["time"], [columns[bit] for bit in BITS], columns["valid"], vdd)
+    problems = []
+    if len(codes) not in (samples - 1, samples):
+        problems.append(f"{len(codes)} valid pulses in {samples} samples")
+    if not measure.is_alive(codes):
+        problems.append("the code never changes or sits at a rail")
+    ready = columns["ready"] > 0.5 * vdd
+    if ready_high and not ready[-1]:
+        problems.append("ready is low at the end")
+    if not ready_high and ready.any():
+        problems.append("ready rose before its count")
+    return problems, codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--samples", type=int, required=True, help="whole samples in the run")
+    parser.add_argument("--ready", choices=["low", "high"], required=True, help="ready at the end of the run")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    try:
+        problems, codes = check(folder, vdd, args.samples, args.ready == "high")
+    except measure.MeasureError as error:
+        sys.exit(f"logic_codes: {error}")
+    print("codes " + " ".join(str(code) for code in codes))
+    if problems:
+        sys.exit("logic_codes: " + "; ".join(problems))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

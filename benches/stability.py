@@ -1,0 +1,65 @@
+"""Phase margin from loop gains that a stability deck leaves in loop_gain.txt (wrdata: f, re, im per loop)."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class LoopError(ValueError):
+    """The record cannot give a phase margin: missing, short or garbled."""
+
+
+def read_loops(path):
+    """Each loop's frequency and complex gain from an ngspice wrdata file of complex vectors."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise LoopError(f"{path}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] % 3 != 0:
+        raise LoopError(f"{path}: {data.shape[1]} columns, expected frequency, real and imaginary for each loop")
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: a value is not a number")
+    loops = []
+    for start in range(0, data.shape[1], 3):
+        frequency = data[:, start]
+        if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+            raise LoopError(f"{path}: frequency does not rise from above zero")
+        loops.append((frequency, data[:, start + 1] + 1j * data[:, start + 2]))
+    return loops
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and unity-gain frequency; 0 for positive feedback or no crossing."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        return 0.0, 0.0
+    magnitude = np.abs(gain)
+    falls = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
+    if magnitude[0] <= 1 or len(falls) == 0:
+        return 0.0, 0.0
+    index = falls[0]
+    logs = np.log10(frequency[index:index + 2])
+    levels = np.log10(magnitude[index:index + 2])
+    share = levels[0] / (levels[0] - levels[1])
+    unity = 10 ** (logs[0] + share * (logs[1] - logs[0]))
+    at_unity = phase[index] + share * (phase[index + 1] - phase[index])
+    return 180.0 + at_unity, unity
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        loops = read_loops(folder / "loop_gain.txt")
+    except LoopError as error:
+        sys.exit(f"stability: {error}")
+    margins = [phase_margin(frequency, gain) for frequency, gain in loops]
+    for index, (margin, unity) in enumerate(margins):
+        print(f"loop{index}: pm {margin:.2f} deg at {unity / 1e6:.4f} MHz")
+    print(f"pm_deg = {min(margin for margin, _ in margins):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

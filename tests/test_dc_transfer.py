@@ -1,0 +1,102 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import dc_transfer  # noqa: E402
+import deck  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 1.8
+T = 781.25e-9
+POINTS = 16
+
+
+def record(codes, release_sample, source_offset):
+    """A wrdata file of the run: bits, valid, ready, irst and four source nodes, sixteen points a sample."""
+    count = len(codes) * POINTS
+    time = dc_transfer.RELEASE + np.arange(count) * T / POINTS
+    sample = np.arange(count) // POINTS
+    phase = np.arange(count) % POINTS
+    codes = np.asarray(codes)[sample]
+    bits = [np.where((codes >> shift) & 1, VDD, 0.0) for shift in (3, 2, 1, 0)]
+    valid = np.where(phase == 8, VDD, 0.0)
+    ready = np.where(sample >= 32, VDD, 0.0)
+    irst = np.where(sample < release_sample, VDD, 0.0)
+    node = np.where(sample < release_sample + 1, 1.0 + source_offset, 1.0)
+    columns = bits + [valid, ready, irst] + [node] * 4
+    return np.column_stack([value for column in columns for value in (time, column)])
+
+
+@pytest.fixture
+def fake_runs(tmp_path, monkeypatch):
+    """dc_transfer's main on a run folder whose ngspice writes known codes."""
+    streams = {}
+
+    def write(bench, folder, header, netlist, params):
+        path = folder / "run.sp"
+        path.write_text("")
+        streams[path] = params
+        return path
+
+    def run(*decks):
+        for path in decks:
+            vdiff = streams[path]["vdiff"]
+            samples = streams[path]["samples"]
+            final = [4, 5] if vdiff < 0 else [11, 12]
+            codes = [8] * 8 + [final[k % 2] for k in range(samples - 8)]
+            np.savetxt(path.parent / "codes.txt", record(codes, 8, 0.05))
+        return 1.0
+
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(deck, "corner", lambda: (tmp_path / "header", tmp_path / "netlist", tmp_path))
+    monkeypatch.setattr(deck, "write", write)
+    monkeypatch.setattr(deck, "run", run)
+    return tmp_path
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_span_wake_and_release_error(fake_runs, capsys):
+    assert dc_transfer.main(["--averaged", "32"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["mean_code_0"] == pytest.approx(4.5)
+    assert printed["mean_code_1"] == pytest.approx(11.5)
+    assert printed["span_pct_fs"] == pytest.approx(7 / 16 * 100)
+    # the average is in the band once its 16 samples start at sample 8; codes are read at valid's middle
+    assert printed["wake_us"] == pytest.approx((8 + 15 + 8.5 / POINTS) * T * 1e6, abs=1e-3)
+    assert printed["release_error_pct"] == pytest.approx(5.0)
+
+
+def test_short_record_fails(fake_runs, monkeypatch):
+    def short_run(*decks):
+        for path in decks:
+            np.savetxt(path.parent / "codes.txt", record([8] * 20, 8, 0.0))
+        return 1.0
+
+    monkeypatch.setattr(deck, "run", short_run)
+    with pytest.raises(measure.MeasureError):
+        dc_transfer.main(["--averaged", "32"])
+
+
+def test_stuck_loop_prints_the_whole_run(fake_runs, monkeypatch, capsys):
+    def stuck_run(*decks):
+        for path in decks:
+            np.savetxt(path.parent / "codes.txt", record([15] * 48, 8, 0.0))
+        return 1.0
+
+    monkeypatch.setattr(deck, "run", stuck_run)
+    dc_transfer.main(["--averaged", "32"])
+    assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx(48 * T * 1e6)
+
+
+def test_set_params_replaces_once_and_refuses_missing():
+    lines = ["title", ".param tclk=48n vdiff=0.2 samples=144", "r1 a b 1k"]
+    assert deck.set_params(lines, {"vdiff": -0.2})[1] == ".param tclk=48n vdiff=-0.2 samples=144"
+    with pytest.raises(ValueError):
+        deck.set_params(lines, {"vin": 0.1})
