@@ -14,16 +14,7 @@ xlimit2 foot2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 
 * bias filter against the clock kick through the limiting devices
 xrbias ib nbias vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcbias1 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias2 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias3 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias4 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias5 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias6 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias7 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias8 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias9 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias10 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
+xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=10 mult=10
 
 * regeneration
 * every pfet here is 0.25 um long, since at 0.15 um the off device leaks about 50 nA/um at ff_hot
