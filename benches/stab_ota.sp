@@ -6,10 +6,13 @@ residue integrator ota, differential loop gain in the integrating phase
 * supplies
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vvmid vmid_src 0 {vdd/2}
-xrvmid vmid_src vmid vss sky130_fd_pr__res_high_po w=0.35 l=1
-* ib_sar from the bias generator
-iib vdd ib 1u
+
+* bias generator, running
+vpd_src pd_src 0 0
+xrpd pd_src pd vss sky130_fd_pr__res_high_po w=0.35 l=1
+vboost_src boost_src 0 0
+xrboost boost_src boost vss sky130_fd_pr__res_high_po w=0.35 l=1
+xbias vdd vss pd boost vmid ib_gm ib_cmfb ib bias_gen
 
 * sources
 * static switch states of phases 11 to 13: integ closed, top plates held at vmid, comparator in reset
@@ -19,12 +22,15 @@ xrhi hi_src hi vss sky130_fd_pr__res_high_po w=0.35 l=1
 xrlo lo_src lo vss sky130_fd_pr__res_high_po w=0.35 l=1
 
 * DUT
-xota sump sumn intp intn ib lo hi vdd vss residue_ota
+xota sump sumn intp intn intp_l intn_l vmid ib lo hi vdd vss residue_ota
 xcdac vmid vmid topp topn sump sumn intp_l intn_l vmid lo hi hi lo lo hi hi lo lo hi hi lo lo lo lo hi hi hi vdd vss sar_cdac
 
 * loads
 xcmp topp topn intp_l intn_l lo lo ib cmp vdd vss comparator
 xcmp_load cmp vss vss vdd vdd cmp_load_y sky130_fd_sc_hd__inv_1
+* stand-ins for the bias diodes of the gm cell and its common-mode loop
+xib_gm_standin ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xib_cmfb_standin ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loop breaks, differential voltage and current injection
 vinjp intp_l intp dc 0 ac {tian_v}

@@ -27,7 +27,7 @@ xib3b b3 vss vss vdd vdd b3b sky130_fd_sc_hd__inv_1
 xib3d b3b vss vss vdd vdd b3d sky130_fd_sc_hd__inv_2
 
 xcdac vinp vinn topp topn sump sumn intp intn vmid sampd sampb rsttopd rsttopb rsd rsb integd integb irstd irstb b3d b2d b1d b0d b3b b2b b1b b0b vdd vss sar_cdac
-xota sump sumn intp intn ib pdd pdb vdd vss residue_ota
+xota sump sumn intp intn intp intn vmid ib pdd pdb vdd vss residue_ota
 xcmp topp topn intp intn cmpclkd pdd ib cmp vdd vss comparator
 
 .ends nssar

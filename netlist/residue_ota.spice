@@ -1,29 +1,45 @@
-.subckt residue_ota sump sumn intp intn ib pd pdb vdd vss
+.subckt residue_ota sump sumn intp intn sensep sensen vmid ib pd pdb vdd vss
 
 * bias
 xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA near 0.65 V
 xtail vsx ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1, all inverters share 1 uA
 
-* gm inverters
-xgmpp intp sump vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ regular vt puts the trip point near 0.95 V at 0.4 uA, a little above the top plates
-xgmnp intp sump vsx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgmpn intn sumn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgmnn intn sumn vsx vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gm inverters between current-fed rails
+* both rails float, so the inverters keep 1 uA although the summing nodes settle at the top plates' level
+* low vt leaves 0.13 V under vps and 0.23 V over vsx at ss_cold; the pmos bulk sits on vdd because its
+* body effect raises vsg most at ff_hot, where each device's vds, equal to its vgs, would otherwise be 0.14 V
+xgmpp intp sump vps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgmnp intp sump vsx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgmpn intn sumn vps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgmnn intn sumn vsx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* common-mode loads, an eighth of the gm inverters
-* the cross-coupled pair cancels the diode load for differential signals and doubles it for common mode
-xcmdpp intp intp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmdpn intp intp vsx vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcmxpp intp intn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmxpn intp intn vsx vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcmdnp intn intn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmdnn intn intn vsx vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcmxnp intn intp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmxnn intn intp vsx vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* common-mode loop
+* two sense pairs compare the outputs, as the comparator's residue pair sees them, with vmid, and the
+* current of their vmid halves, mirrored, feeds the top rail; four quarter-width units in series give each
+* pair about 0.1 uA and track the bias diode at every corner
+xstaila1 sta ib sta2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstaila2 sta2 ib sta3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstaila3 sta3 ib sta4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstaila4 sta4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstailb1 stb ib stb2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstailb2 stb2 ib stb3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstailb3 stb3 ib stb4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstailb4 stb4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsenp vdd sensep sta vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsenrp pg vmid sta vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsenn vdd sensen stb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsenrn pg vmid stb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpgdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptop vps pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 $ unit devices, since one w=8 device gives only 2.5 times the diode; eleven centre the output on vmid at tt
+
+* rail capacitors, common mode only
+xcvps vps vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcvsx vsx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * power down
 xpdib ib pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdvsx vsx pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source rail to vdd, so the inverters carry nothing
+xpdpg pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 cwire_sump sump vss 2f
@@ -32,6 +48,13 @@ cwire_intp intp vss 3f
 cwire_intn intn vss 3f
 cwire_ib ib vss 5f
 cwire_vsx vsx vss 2f
+cwire_vps vps vss 2f
+cwire_sta sta vss 1f
+cwire_stb stb vss 1f
+cwire_pg pg vss 2f
+cwire_vmid vmid vss 2f
+cwire_sensep sensep vss 1f
+cwire_sensen sensen vss 1f
 cwire_pd pd vss 2f
 cwire_pdb pdb vss 2f
 
