@@ -1,8 +1,8 @@
 .subckt comparator inp inn resp resn clk pd ib out vdd vss
 
 * input pairs, each on its own current-limited foot
-* fixed and equal pair currents keep the two weights equal although the residue integrator's common mode
-* does not follow the top plates' across corners, and low vt keeps the pairs conducting at 0.65 V
+* fixed and equal pair currents keep the two weights equal while the residue integrator's common mode sits
+* a few mV off the top plates' level, and low vt keeps the pairs conducting at 0.65 V
 xin1p dp inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load small beside 0.42 pF
 xin1n dn inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xin2p dp resp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the cdac pair for equal weight
