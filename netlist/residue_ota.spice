@@ -6,8 +6,9 @@ xtail vsx ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 
 * gm inverters between current-fed rails
 * both rails float, so the inverters keep 1 uA although the summing nodes settle at the top plates' level
-* low vt leaves 0.13 V under vps and 0.23 V over vsx at ss_cold; the pmos bulk sits on vdd because its
-* body effect raises vsg most at ff_hot, where each device's vds, equal to its vgs, would otherwise be 0.14 V
+* low vt leaves 0.13 V for the rail source above vps and 0.23 V for the tail below vsx at ss_cold
+* the pmos bulk sits on vdd: the body effect adds 0.13 V at ff_hot to vsg, which here is also vsd, and only
+* 0.03 V at ss_cold, where vps has the least room
 xgmpp intp sump vps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgmnp intp sump vsx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgmpn intn sumn vps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -30,7 +31,7 @@ xsenrp pg vmid sta vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.
 xsenn vdd sensen stb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsenrn pg vmid stb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpgdiode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xptop vps pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 $ unit devices, since one w=8 device gives only 2.5 times the diode; eleven centre the output on vmid at tt
+xptop vps pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=11 mult=11 $ unit devices, since one w=8 device gives only 2.5 times the diode; eleven centre the output on vmid at tt
 
 * rail capacitors, common mode only
 xcvps vps vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
