@@ -1,8 +1,8 @@
 .subckt comparator inp inn resp resn clk pd ib out vdd vss
 
 * input pairs, each on its own current-limited foot
-* fixed and equal pair currents keep the two weights equal although the residue integrator's common mode
-* does not follow the top plates' across corners, and low vt keeps the pairs conducting at 0.65 V
+* fixed and equal pair currents keep the two weights equal while the residue integrator's common mode sits
+* a few mV off the top plates' level, and low vt keeps the pairs conducting at 0.65 V
 xin1p dp inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load small beside 0.42 pF
 xin1n dn inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xin2p dp resp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the cdac pair for equal weight
@@ -14,16 +14,7 @@ xlimit2 foot2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 
 * bias filter against the clock kick through the limiting devices
 xrbias ib nbias vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcbias1 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias2 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias3 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias4 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias5 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias6 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias7 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias8 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias9 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xcbias10 nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
+xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=10 mult=10
 
 * regeneration
 * every pfet here is 0.25 um long, since at 0.15 um the off device leaks about 50 nA/um at ff_hot
