@@ -2,15 +2,16 @@ power-down supply current of the whole modulator with the mapped logic
 
 * parameters
 .param tclk=48.828125n tsample=781.25n
-.param tstopclk={4*tsample}
-.param tstop={8*tsample}
-.csparam tsample={tsample}
+.param tstopclk={2*tsample}
+.param tquiet={3*tsample}
+.param tstop={4*tsample}
 .csparam tstopclk={tstopclk}
+.csparam tquiet={tquiet}
 .csparam tstop={tstop}
 
-* supply, and the clock stopped low after four samples
+* supply, and the clock stopped low after two samples
 vsupply vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk} 64)
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk} 32)
 rclock clock_source clk 50
 
 * power-down held
@@ -31,7 +32,8 @@ set num_threads=1
 save i(vsupply)
 tran 1n $&tstop
 meas tran running avg i(vsupply) from=0 to=$&tstopclk
-meas tran stopped avg i(vsupply) from=$&tstopclk to=$&tstop
+* the sample after the clock stops is left out, so that only leakage is averaged
+meas tran stopped avg i(vsupply) from=$&tquiet to=$&tstop
 let ipd_ua = -running*1e6
 let ipd_clock_stopped_ua = -stopped*1e6
 print ipd_ua ipd_clock_stopped_ua
