@@ -54,15 +54,10 @@ let tv = -ac1.v(intp) / ac1.v(intp_l)
 let il = -ac2.i(vinjp)
 let ti = (1 - il) / il
 let t = (tv * ti - 1) / (tv + ti + 2)
-let tmag = abs(t)
 let tdb = db(t)
-let tph = 180 / pi * cph(t)
 meas ac a0_db find tdb at=100k
-meas ac fu when tmag=1 fall=1
-meas ac phu find tph when tmag=1 fall=1
-let pm_deg = 180 + phu
-let fu_mhz = fu / 1e6
-print a0_db fu_mhz pm_deg
+print a0_db
+wrdata loop_gain.txt t
 .endc
 
 .end

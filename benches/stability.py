@@ -30,22 +30,35 @@ def read_loops(path):
     return loops
 
 
+def crossing(frequency, magnitude, phase, index):
+    """Frequency and phase where |T| passes 1 between points index and index + 1, interpolated in log f."""
+    logs = np.log10(frequency[index:index + 2])
+    levels = np.log10(magnitude[index:index + 2])
+    share = levels[0] / (levels[0] - levels[1])
+    return 10 ** (logs[0] + share * (logs[1] - logs[0])), phase[index] + share * (phase[index + 1] - phase[index])
+
+
 def phase_margin(frequency, gain):
-    """Phase margin in degrees and unity-gain frequency; 0 for positive feedback or no crossing."""
+    """Worst phase margin over every unity crossing, in degrees, and the first crossing's frequency.
+
+    Returns 0 for positive feedback (low-frequency phase not within 90 degrees of 0) or a loop
+    that never reaches unity gain. At crossings after the first, the margin is the phase's
+    distance from -180 degrees, since the loop gain there may have turned through more than a circle.
+    """
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) >= 90:
         return 0.0, 0.0
     magnitude = np.abs(gain)
-    falls = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
-    if magnitude[0] <= 1 or len(falls) == 0:
+    above = magnitude > 1
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if not above[0] or len(crossings) == 0:
         return 0.0, 0.0
-    index = falls[0]
-    logs = np.log10(frequency[index:index + 2])
-    levels = np.log10(magnitude[index:index + 2])
-    share = levels[0] / (levels[0] - levels[1])
-    unity = 10 ** (logs[0] + share * (logs[1] - logs[0]))
-    at_unity = phase[index] + share * (phase[index + 1] - phase[index])
-    return 180.0 + at_unity, unity
+    unity, first = crossing(frequency, magnitude, phase, crossings[0])
+    margins = [180.0 + first]
+    for index in crossings[1:]:
+        _, later = crossing(frequency, magnitude, phase, index)
+        margins.append(180.0 - abs((later + 180.0) % 360.0 - 180.0))
+    return min(margins), unity
 
 
 def main():

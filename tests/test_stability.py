@@ -63,3 +63,16 @@ def test_garbled_or_missing_record_fails(tmp_path):
         stability.read_loops(tmp_path / "bad.txt")
     with pytest.raises(stability.LoopError):
         stability.read_loops(tmp_path / "none.txt")
+
+
+def test_later_crossing_counts():
+    # a resonance at 5 MHz lifts the loop back above unity near -172 degrees after its first crossing
+    frequency = np.logspace(3, 9, 6001)
+    base = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 3e6))
+    ratio = frequency / 5e6
+    gain = base / (1 - ratio**2 + 1j * ratio / 20)
+    magnitude = np.abs(gain)
+    assert np.count_nonzero((magnitude[:-1] > 1) != (magnitude[1:] > 1)) == 3
+    margin, _ = stability.phase_margin(frequency, gain)
+    assert margin == pytest.approx(8.0, abs=1.0)
+    assert stability.phase_margin(frequency, base)[0] == pytest.approx(72.4, abs=0.5)
