@@ -1,7 +1,7 @@
 gm_core alone, differential DC transfer and Gm flatness
 
 * parameters
-.param vcm=0.5 vout=0.9 ibias=2u
+.param vcm=0.5 ibias=2u
 
 * supplies
 vdd vdd 0 {vdd}
@@ -18,11 +18,19 @@ rinn inn_src inn 10k
 ibias vdd ib_src {ibias}
 rbias_out vdd ib_src 100meg
 rbias ib_src ib 1k
-voutp outp 0 {vout}
-voutn outn 0 {vout}
+* outputs held at vdd/2 through buffered copies of a divider
+rmid_top vdd mid 100k
+rmid_bottom mid 0 100k
+eoutp outp_hold 0 mid 0 1
+eoutn outn_hold 0 mid 0 1
+voutp outp outp_hold 0
+voutn outn outn_hold 0
 
 * DUT
-xdut inp inn outp outn ib pd vdd vss gm_core
+* the bias levels come from the schematic references, fed by the bench current
+.include netlist/gm_bias.spice
+xgm_bias ib pd vbp vpc vbc vcn pd_on vdd vss gm_bias
+xdut inp inn outp outn ib vbp vpc vbc vcn pd_on vdd vss gm_core
 
 * control
 .control

@@ -1,7 +1,7 @@
 gm_core fed by the bias generator, differential DC transfer and Gm flatness
 
 * parameters
-.param vcm=0.5 vout=0.9
+.param vcm=0.5
 
 * supplies
 vdd vdd 0 {vdd}
@@ -17,12 +17,17 @@ vhalf inp_src cm dc 0
 einv inn_src cm cm inp_src 1
 rinp inp_src inp 10k
 rinn inn_src inn 10k
-voutp outp 0 {vout}
-voutn outn 0 {vout}
+* outputs held at vmid through buffered copies, which draw nothing from the divider
+eoutp outp_hold 0 vmid 0 1
+eoutn outn_hold 0 vmid 0 1
+voutp outp outp_hold 0
+voutn outn outn_hold 0
 
 * DUT
+.include netlist/gm_bias.spice
 xbias vdd vss pd boost vmid ib ib_cmfb ib_sar bias_gen
-xdut inp inn outp outn ib pd vdd vss gm_core
+xgm_bias ib pd vbp vpc vbc vcn pd_on vdd vss gm_bias
+xdut inp inn outp outn ib vbp vpc vbc vcn pd_on vdd vss gm_core
 
 * loads
 * stand-ins for the bias diodes of the common-mode loop and the residue ota

@@ -1,4 +1,4 @@
-input-referred noise of the front end with its loads
+Input-referred noise of the front end with its loads, the feedback DAC's and the sampling's kT/C
 
 * parameters
 .param vcm=0.5
@@ -34,28 +34,54 @@ xsar_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 * stand-in for the residue ota's bias diode
 xib_sar_standin ib_sar ib_sar vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* one DAC unit, its plates dumping onto vmid
+vup_src up_src 0 {vdd}
+vupb_src upb_src 0 0
+vdn_src dn_src 0 0
+vdnb_src dnb_src 0 {vdd}
+vdump_src dump_src 0 0
+vdumpb_src dumpb_src 0 {vdd}
+rup up_src up 1k
+rupb upb_src upb 1k
+rdn dn_src dn 1k
+rdnb dnb_src dnb 1k
+rdump dump_src dump 1k
+rdumpb dumpb_src dumpb 1k
+xunit vmid vmid up upb dn dnb dump dumpb vdd vss dac_unit
+* plate capacitance probes, at zero except in their own ac run
+iplatep vss xunit.platep dc 0 ac 0
+iplaten vss xunit.platen dc 0 ac 0
+
+* kT at the corner's temperature, in zJ
+bkt kt 0 v = 1.380649e-2 * (temper + 273.15)
+rkt kt 0 1meg
+
 * control
 .control
 set num_threads=1
 set sqrnoise
+let vsupply = @vvdd[dc]
+
+* front end
 noise v(outp, outn) vsig dec 20 10 10k 1
 setplot noise2
-let irn = sqrt(inoise_total) * 1e6
-echo "irn_uvrms = $&irn"
+let irn_front = sqrt(inoise_total)
+set irn_front = "$&irn_front"
+
 
 * device list, as suffixes of the inoise_total vectors
 set polys = ( )
-set polys = ( $polys _r.xdut.xgm.xr_ref.rbody _r.xdut.xgm.xr_pbias.rbody _r.xdut.xgm.xr_pref.rbody _r.xdut.xgm.xr_pcas.rbody _r.xdut.xgm.xr_pcas_n.rbody _r.xdut.xgm.xr_fsrc.rbody )
-set polys = ( $polys _r.xdut.xgm.xr_fcas.rbody _r.xdut.xgm.xr_csrc.rbody _r.xdut.xgm.xr_ccas.rbody _r.xdut.xgm.xr_csp.rbody _r.xdut.xgm.xr_kp.rbody _r.xdut.xgm.xr_pxp.rbody )
-set polys = ( $polys _r.xdut.xgm.xr_shp.rbody _r.xdut.xgm.xr_mp.rbody _r.xdut.xgm.xr_csn.rbody _r.xdut.xgm.xr_kn.rbody _r.xdut.xgm.xr_pxn.rbody _r.xdut.xgm.xr_shn.rbody )
-set polys = ( $polys _r.xdut.xgm.xr_mn.rbody _r.xdut.xgm.xr_s1.rbody _r.xdut.xgm.xr_s2.rbody _r.xdut.xgm.xr_s3.rbody _r.xdut.xgm.xr_s4.rbody _r.xdut.xgm.xr_s5.rbody )
-set polys = ( $polys _r.xdut.xgm.xr_s6.rbody _r.xdut.xgm.xr_s7.rbody _r.xdut.xgm.xr_s8.rbody _r.xdut.xcmfb.xr_ref.rbody _r.xdut.xcmfb.xr_pcas.rbody _r.xdut.xcmfb.xr_a1.rbody )
-set polys = ( $polys _r.xdut.xcmfb.xr_a2.rbody _r.xdut.xcmfb.xr_b1.rbody _r.xdut.xcmfb.xr_b2.rbody _r.xdut.xcmfb.xr_sense.rbody _r.xdut.xcmfb.xr_diode.rbody _r.xdut.xcmfb.xr_lp.rbody )
-set polys = ( $polys _r.xdut.xcmfb.xr_ln.rbody )
+set polys = ( $polys _r.xdut.xgm_bias.xr_ref.rbody _r.xdut.xgm_bias.xr_pbias.rbody _r.xdut.xgm_bias.xr_pref.rbody _r.xdut.xgm_bias.xr_pcas.rbody _r.xdut.xgm_bias.xr_pcas_n.rbody _r.xdut.xgm_bias.xr_fsrc.rbody )
+set polys = ( $polys _r.xdut.xgm_bias.xr_fcas.rbody _r.xdut.xgm_bias.xr_csrc.rbody _r.xdut.xgm_bias.xr_ccas.rbody _r.xdut.xgm.xr_csp.rbody _r.xdut.xgm.xr_kp.rbody _r.xdut.xgm.xr_pxp.rbody )
+set polys = ( $polys _r.xdut.xgm.xr_probep.rbody _r.xdut.xgm.xr_shp.rbody _r.xdut.xgm.xr_mp.rbody _r.xdut.xgm.xr_csn.rbody _r.xdut.xgm.xr_kn.rbody _r.xdut.xgm.xr_pxn.rbody )
+set polys = ( $polys _r.xdut.xgm.xr_proben.rbody _r.xdut.xgm.xr_shn.rbody _r.xdut.xgm.xr_mn.rbody _r.xdut.xgm.xr_s1.rbody _r.xdut.xgm.xr_s2.rbody _r.xdut.xgm.xr_s3.rbody )
+set polys = ( $polys _r.xdut.xgm.xr_s4.rbody _r.xdut.xgm.xr_s5.rbody _r.xdut.xgm.xr_s6.rbody _r.xdut.xgm.xr_s7.rbody _r.xdut.xgm.xr_s8.rbody _r.xdut.xcmfb.xr_ref.rbody )
+set polys = ( $polys _r.xdut.xcmfb.xr_pcas.rbody _r.xdut.xcmfb.xr_a1.rbody _r.xdut.xcmfb.xr_a2.rbody _r.xdut.xcmfb.xr_b1.rbody _r.xdut.xcmfb.xr_b2.rbody _r.xdut.xcmfb.xr_sense.rbody )
+set polys = ( $polys _r.xdut.xcmfb.xr_diode.rbody _r.xdut.xcmfb.xr_probe.rbody _r.xdut.xcmfb.xr_lp.rbody _r.xdut.xcmfb.xr_ln.rbody )
 set devices = ( $polys _rinp _rinn )
-set devices = ( $devices .m.xdut.xgm.xmn_ref1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_ref2.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_ref3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_ref4.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_pbias1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_pbias2.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices .m.xdut.xgm.xmn_pbias3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_pbias4.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmp_ref1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_ref2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_ref3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_ref4.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices .m.xdut.xgm.xmp_pcas.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_pcas.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmp_fsrc.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_fcas.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmp_csrc.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_ccas.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices .m.xdut.xgm_bias.xmn_ref1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref2.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref4.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias2.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices .m.xdut.xgm_bias.xmn_pbias3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias4.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_ref1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref4.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices .m.xdut.xgm_bias.xmp_pcas.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_pcas.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_fsrc.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_fcas.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_csrc.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_ccas.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices .m.xdut.xgm.xmp_csp1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp6.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices .m.xdut.xgm.xmp_csp7.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inp1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inp2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inp3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inp4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_kp1.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices .m.xdut.xgm.xmn_kp2.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_kp3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_fp.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmp_pxp.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_pcp.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_shcp.msky130_fd_pr__nfet_01v8 )
@@ -69,28 +95,33 @@ set devices = ( $devices .m.xdut.xcmfb.xmp_lp1.msky130_fd_pr__pfet_01v8_lvt .m.x
 set devices = ( $devices .m.xdut.xcmfb.xmp_ln1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcn.msky130_fd_pr__pfet_01v8_lvt )
 
 * five largest contributions, in uVrms at the input
-let last_value = 1
-let last_index = -1
+let count = 0
+foreach dev $devices
+  let count = count + 1
+end
+let values = vector(count)
+let index = 0
+foreach dev $devices
+  let values[index] = inoise_total$dev
+  let index = index + 1
+end
 let rank = 1
 while rank <= 5
   let best = -1
-  let best_index = -1
+  let best_index = 0
   let index = 0
-  foreach dev $devices
-    let value = inoise_total$dev
-    if (value < last_value) | ((value = last_value) & (index > last_index))
-      if value > best
-        let best = value
-        let best_index = index
-        set best_name = $dev
-      end
+  while index < count
+    if values[index] > best
+      let best = values[index]
+      let best_index = index
     end
     let index = index + 1
   end
   let best_uv = sqrt(best) * 1e6
+  let position = best_index + 1
+  set best_name = $devices[$&position]
   echo "contributor $&rank: $best_name, $&best_uv uVrms"
-  let last_value = best
-  let last_index = best_index
+  let values[best_index] = -1
   let rank = rank + 1
 end
 
@@ -101,6 +132,59 @@ foreach dev $polys
 end
 let poly_uv = sqrt(poly_sum) * 1e6
 echo "poly resistors together: $&poly_uv uVrms"
+
+* feedback DAC, plate noise and capacitance in the precharge state
+noise v(xunit.platep) vsig dec 10 1k 100g 1
+set vsq_pre_p = "$&onoise_total"
+noise v(xunit.platen) vsig dec 10 1k 100g 1
+set vsq_pre_n = "$&onoise_total"
+alter iplatep acmag=1
+ac lin 1 10meg 10meg
+let cplate_p = imag(1 / v(xunit.platep)) / (2 * pi * 10e6)
+set cplate_p = "$&cplate_p"
+alter iplatep acmag=0
+alter iplaten acmag=1
+ac lin 1 10meg 10meg
+let cplate_n = imag(1 / v(xunit.platen)) / (2 * pi * 10e6)
+set cplate_n = "$&cplate_n"
+alter iplaten acmag=0
+
+* feedback DAC, dump state
+alter vup_src dc=0
+alter vupb_src dc=$&vsupply
+alter vdump_src dc=$&vsupply
+alter vdumpb_src dc=0
+noise v(xunit.platep, vmid) vsig dec 10 1k 100g 1
+set vsq_dump_p = "$&onoise_total"
+noise v(xunit.platen, vmid) vsig dec 10 1k 100g 1
+set vsq_dump_n = "$&onoise_total"
+
+* Gm, with the integrating node shorted by the reset switch
+alter vrst_src dc=$&vsupply
+tf v(outp, outn) vsig
+let gm = transfer_function / "output_impedance_at_v(outp,outn)"
+set gm = "$&gm"
+op
+let kt = v(kt) * 1e-21
+
+* sampled noise referred to the input
+* each side carries Gm T v of signal charge; 15 units a side, each precharged and dumped once a sample
+let tsample = 781.25e-9
+let osr = 64
+let units = 15
+let csample = 0.43e-12
+let qsq_dac = units * ($cplate_p^2 * ($vsq_pre_p + $vsq_dump_p) + $cplate_n^2 * ($vsq_pre_n + $vsq_dump_n))
+let irn_dac = sqrt(qsq_dac / 4) / ($gm * tsample) / sqrt(osr)
+let irn_samp = sqrt(2 * kt * csample / 2) / ($gm * tsample) / sqrt(osr)
+
+* results
+let gm_us = $gm * 1e6
+let cplate_ff = ($cplate_p + $cplate_n) / 2 * 1e15
+let irn_front_uvrms = $irn_front * 1e6
+let irn_dac_uvrms = irn_dac * 1e6
+let irn_samp_uvrms = irn_samp * 1e6
+let irn_uvrms = sqrt($irn_front^2 + irn_dac^2 + irn_samp^2) * 1e6
+print gm_us cplate_ff irn_front_uvrms irn_dac_uvrms irn_samp_uvrms irn_uvrms
 .endc
 
 .end

@@ -1,52 +1,7 @@
-.subckt gm_core inp inn outp outn ib pd vdd vss
-
-* power-down drive
-Xinv_pd pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1
-Xinv_pdbuf pd_b vss vss vdd vdd pd_on sky130_fd_sc_hd__inv_1
-
-* bias reference
-* unit sink 0.5 uA with 0.15 V across its resistor; the ib diode is four units
-* a small drop keeps the sinks out of triode at ff_hot, where I R is about 20% above tt
-Xmn_ref1 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in four units
-Xmn_ref2 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmn_ref3 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmn_ref4 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xr_ref ref_s vss vss sky130_fd_pr__res_high_po w=0.35 l=76.48 $ 75 kOhm
-* four units on the pmos reference hold the time constant of vbp near 2 us against its 23 pF of gates
-Xmn_pbias1 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in four units
-Xmn_pbias2 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmn_pbias3 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmn_pbias4 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xr_pbias pbias_s vss vss sky130_fd_pr__res_high_po w=0.35 l=76.48 $ 75 kOhm
-* unit source 0.5 uA with 0.12 V across its resistor; ss_cold leaves 0.4 V above the source node and the current source needs 0.28 V of it to stay stiff
-Xr_pref vdd pref_s vss sky130_fd_pr__res_high_po w=0.35 l=60.67 $ 60 kOhm
-Xmp_ref1 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units; long channels make the source-node current source stiff
-Xmp_ref2 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_ref3 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_ref4 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* x-node cascode gate, 0.32 V below vdd plus a gate-source drop
-Xr_pcas vdd pcas_s vss sky130_fd_pr__res_high_po w=0.35 l=656.69 $ 640 kOhm
-Xmp_pcas vpc vpc pcas_s pcas_s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the x-node cascodes
-Xmn_pcas vpc ib pcas_n vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
-Xr_pcas_n pcas_n vss vss sky130_fd_pr__res_high_po w=0.35 l=307.69 $ 300 kOhm
-
-* folded cascode gate, sets the input drains at 0.30 V
-* the source node falls to 0.62 V at ff_hot while this level rises with I R; 0.30 V leaves 0.25 V
-* across the input device there and keeps the sinks below it saturated at every corner
-Xr_fsrc vdd fsrc_s vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
-Xmp_fsrc vbc vbp fsrc_s fsrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
-Xmn_fcas vbc vbc fcas_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the folded cascodes
-Xr_fcas fcas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=610 $ 594 kOhm
-
-* shunt and mirror cascode gate, cascode sources at 0.46 V
-Xr_csrc vdd csrc_s vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
-Xmp_csrc vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
-Xmn_ccas vcn vcn ccas_s vss sky130_fd_pr__nfet_01v8 w=4.8 l=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ a fifth of the cascode width at a fifth of its current
-Xr_ccas ccas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=930 $ 906 kOhm
+.subckt gm_core inp inn outp outn ib vbp vpc vbc vcn pd_on vdd vss
 
 * half p: current source into the source node
-Xr_csp vdd csp vss sky130_fd_pr__res_high_po w=0.35 l=34.25 $ 34 kOhm
+Xr_csp vdd csp vss sky130_fd_pr__res_high_po w=0.35 l=63.71 $ 63 kOhm
 Xmp_csp1 sp vbp csp csp sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3.5 uA in seven units
 Xmp_csp2 sp vbp csp csp sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp_csp3 sp vbp csp csp sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -62,12 +17,12 @@ Xmp_inp3 dp inp sp sp sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80
 Xmp_inp4 dp inp sp sp sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * half p: folded cascode auxiliary amplifier
-Xmn_kp1 dp ib kp vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 uA in three units
-Xmn_kp2 dp ib kp vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmn_kp3 dp ib kp vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xr_kp kp vss vss sky130_fd_pr__res_high_po w=0.35 l=102.38 $ 100 kOhm
+Xmn_kp1 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.5 uA in three units, 0.19 V
+Xmn_kp2 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmn_kp3 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xr_kp kp vss vss sky130_fd_pr__res_high_po w=0.35 l=129.37 $ 127 kOhm
 Xmn_fp xp vbc dp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
-Xr_pxp vdd pxp vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
+Xr_pxp vdd pxp vss sky130_fd_pr__res_high_po w=0.35 l=450.5 $ 440 kOhm
 Xmp_pxp pcp vbp pxp pxp sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA, one unit
 Xmp_pcp xp vpc pcp pcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -75,14 +30,14 @@ Xmp_pcp xp vpc pcp pcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 Xmn_shcp sp vcn shdp vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, large because its offset moves the copy ratio near full current
 * 100 Ohm poly link in the shunt gate line; the loop-gain bench opens it and inserts its probe
 Xr_probep xp gp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-Xmn_shp shdp gp shsp vss sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset
+Xmn_shp shdp gp shsp vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset; 600 um^2 against flicker
 Xr_shp shsp vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm, 0.26 V at 3.5 uA, 0.30 V at ff_hot under the cascode
 Xmn_mcp outp vcn mdp vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode
-Xmn_mp mdp xp msp vss sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to the shunt device
+Xmn_mp mdp xp msp vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to the shunt device
 Xr_mp msp vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm
 
 * half n: current source into the source node
-Xr_csn vdd csn vss sky130_fd_pr__res_high_po w=0.35 l=34.25 $ 34 kOhm
+Xr_csn vdd csn vss sky130_fd_pr__res_high_po w=0.35 l=63.71 $ 63 kOhm
 Xmp_csn1 sn vbp csn csn sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3.5 uA in seven units
 Xmp_csn2 sn vbp csn csn sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp_csn3 sn vbp csn csn sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -98,12 +53,12 @@ Xmp_inn3 dn inn sn sn sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80
 Xmp_inn4 dn inn sn sn sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * half n: folded cascode auxiliary amplifier
-Xmn_kn1 dn ib kn vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.5 uA in three units
-Xmn_kn2 dn ib kn vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmn_kn3 dn ib kn vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xr_kn kn vss vss sky130_fd_pr__res_high_po w=0.35 l=102.38 $ 100 kOhm
+Xmn_kn1 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.5 uA in three units, 0.19 V
+Xmn_kn2 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmn_kn3 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xr_kn kn vss vss sky130_fd_pr__res_high_po w=0.35 l=129.37 $ 127 kOhm
 Xmn_fn xn vbc dn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
-Xr_pxn vdd pxn vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
+Xr_pxn vdd pxn vss sky130_fd_pr__res_high_po w=0.35 l=450.5 $ 440 kOhm
 Xmp_pxn pcn vbp pxn pxn sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA, one unit
 Xmp_pcn xn vpc pcn pcn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -111,10 +66,10 @@ Xmp_pcn xn vpc pcn pcn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 Xmn_shcn sn vcn shdn vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, large because its offset moves the copy ratio near full current
 * 100 Ohm poly link in the shunt gate line; the loop-gain bench opens it and inserts its probe
 Xr_proben xn gn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-Xmn_shn shdn gn shsn vss sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset
+Xmn_shn shdn gn shsn vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset; 600 um^2 against flicker
 Xr_shn shsn vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm, 0.26 V at 3.5 uA, 0.30 V at ff_hot under the cascode
 Xmn_mcn outn vcn mdn vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode
-Xmn_mn mdn xn msn vss sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to the shunt device
+Xmn_mn mdn xn msn vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to the shunt device
 Xr_mn msn vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm
 
 * degeneration, 200 kOhm in eight 25 kOhm segments for interdigitation
@@ -128,32 +83,10 @@ Xr_s7 rs6 rs7 vss sky130_fd_pr__res_high_po w=1.41 l=109.76
 Xr_s8 rs7 sn vss sky130_fd_pr__res_high_po w=1.41 l=109.76
 
 * power-down clamps
-Xmn_off_ib ib pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp_off_vbp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmp_off_vpc vpc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn_off_vbc vbc pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn_off_vcn vcn pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmn_off_xp xp pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmn_off_xn xn pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
-cwire_pd pd vss 3f
-cwire_pd_b pd_b vss 2f
-cwire_pd_on pd_on vss 3f
-cwire_ib ib vss 5f
-cwire_ref_s ref_s vss 1f
-cwire_vbp vbp vss 10f
-cwire_pbias_s pbias_s vss 1f
-cwire_pref_s pref_s vss 1f
-cwire_pcas_s pcas_s vss 1f
-cwire_vpc vpc vss 3f
-cwire_pcas_n pcas_n vss 1f
-cwire_fsrc_s fsrc_s vss 1f
-cwire_vbc vbc vss 3f
-cwire_fcas_s fcas_s vss 1f
-cwire_csrc_s csrc_s vss 1f
-cwire_vcn vcn vss 5f
-cwire_ccas_s ccas_s vss 1f
 cwire_csp csp vss 1f
 cwire_sp sp vss 5f
 cwire_dp dp vss 1f

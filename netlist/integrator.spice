@@ -1,7 +1,8 @@
 .subckt integrator inp inn outp outn vmid ib_gm ib_cmfb rst pd vdd vss
 
-* transconductor and common-mode loop
-Xgm inp inn outp outn ib_gm pd vdd vss gm_core
+* transconductor, its bias levels and common-mode loop
+Xgm_bias ib_gm pd vbp vpc vbc vcn pd_on vdd vss gm_bias
+Xgm inp inn outp outn ib_gm vbp vpc vbc vcn pd_on vdd vss gm_core
 Xcmfb outp outn vmid ib_cmfb pd vdd vss cmfb
 
 * integrating capacitor
