@@ -5,7 +5,7 @@ RTL := rtl/eupnix_clock_gate.sv rtl/eupnix_ctrl.sv
 PORTS := clk pd cmp samp b cmpclk rs integ rsttop irst boost dump up dn code valid ready
 CONFIGS := signoff/eupnix.toml signoff/gm_core.toml
 
-.PHONY: all setup logic test check signoff run clean
+.PHONY: all setup logic layout test check signoff run clean
 
 all: logic
 
@@ -34,10 +34,22 @@ $(LOGIC)/eupnix_ctrl.json: $(RTL) flow/synth.tcl
 $(LOGIC)/eupnix_ctrl_cells.spice: $(LOGIC)/eupnix_ctrl.json tools/mapped_spice.py
 	python3 tools/mapped_spice.py $< $(KIT_SPICE) $@ --order "$(PORTS)"
 
+# drawn gm_core, from the kit's device generators in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/gm_core.gds
+
+build/layout/gm_core.gds: layout/gm_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	grep -q "^Error" build/layout/magic.log && { grep "^Error" build/layout/magic.log; rm -f $@; exit 1; } || true
+	test -s $@
+
 test:
 	python3 -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: logic test signoff

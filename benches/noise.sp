@@ -69,32 +69,28 @@ let irn_front = sqrt(inoise_total)
 set irn_front = "$&irn_front"
 
 
-* device list, as suffixes of the inoise_total vectors
-set polys = ( )
-set polys = ( $polys _r.xdut.xgm_bias.xr_ref.rbody _r.xdut.xgm_bias.xr_pbias.rbody _r.xdut.xgm_bias.xr_pref.rbody _r.xdut.xgm_bias.xr_pcas.rbody _r.xdut.xgm_bias.xr_pcas_n.rbody _r.xdut.xgm_bias.xr_fsrc.rbody )
-set polys = ( $polys _r.xdut.xgm_bias.xr_fcas.rbody _r.xdut.xgm_bias.xr_csrc.rbody _r.xdut.xgm_bias.xr_ccas.rbody _r.xdut.xgm.xr_csp.rbody _r.xdut.xgm.xr_kp.rbody _r.xdut.xgm.xr_pxp.rbody )
-set polys = ( $polys _r.xdut.xgm.xr_probep.rbody _r.xdut.xgm.xr_shp.rbody _r.xdut.xgm.xr_mp.rbody _r.xdut.xgm.xr_csn.rbody _r.xdut.xgm.xr_kn.rbody _r.xdut.xgm.xr_pxn.rbody )
-set polys = ( $polys _r.xdut.xgm.xr_proben.rbody _r.xdut.xgm.xr_shn.rbody _r.xdut.xgm.xr_mn.rbody _r.xdut.xgm.xr_s1.rbody _r.xdut.xgm.xr_s2.rbody _r.xdut.xgm.xr_s3.rbody )
-set polys = ( $polys _r.xdut.xgm.xr_s4.rbody _r.xdut.xgm.xr_s5.rbody _r.xdut.xgm.xr_s6.rbody _r.xdut.xgm.xr_s7.rbody _r.xdut.xgm.xr_s8.rbody _r.xdut.xcmfb.xr_ref.rbody )
-set polys = ( $polys _r.xdut.xcmfb.xr_pcas.rbody _r.xdut.xcmfb.xr_a1.rbody _r.xdut.xcmfb.xr_a2.rbody _r.xdut.xcmfb.xr_b1.rbody _r.xdut.xcmfb.xr_b2.rbody _r.xdut.xcmfb.xr_sense.rbody )
-set polys = ( $polys _r.xdut.xcmfb.xr_diode.rbody _r.xdut.xcmfb.xr_probe.rbody _r.xdut.xcmfb.xr_lp.rbody _r.xdut.xcmfb.xr_ln.rbody )
-set devices = ( $polys _rinp _rinn )
-set devices = ( $devices .m.xdut.xgm_bias.xmn_ref1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref2.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref4.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias2.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices .m.xdut.xgm_bias.xmn_pbias3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias4.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_ref1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref4.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices .m.xdut.xgm_bias.xmp_pcas.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_pcas.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_fsrc.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_fcas.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_csrc.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_ccas.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices .m.xdut.xgm.xmp_csp1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csp6.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices .m.xdut.xgm.xmp_csp7.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inp1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inp2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inp3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inp4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_kp1.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices .m.xdut.xgm.xmn_kp2.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_kp3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_fp.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmp_pxp.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_pcp.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_shcp.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices .m.xdut.xgm.xmn_shp.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_mcp.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_mp.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmp_csn1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csn2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csn3.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices .m.xdut.xgm.xmp_csn4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csn5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csn6.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_csn7.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inn1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inn2.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices .m.xdut.xgm.xmp_inn3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_inn4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_kn1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_kn2.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_kn3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_fn.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices .m.xdut.xgm.xmp_pxn.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmp_pcn.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm.xmn_shcn.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_shn.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_mcn.msky130_fd_pr__nfet_01v8 .m.xdut.xgm.xmn_mn.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices .m.xdut.xcmfb.xmn_ref1.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_ref2.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_taila.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_tailb.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_pcas.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmp_pcas.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices .m.xdut.xcmfb.xmn_a1.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_a2.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_b1.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_b2.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmp_sense.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_diode.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices .m.xdut.xcmfb.xmp_lp1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcp.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices .m.xdut.xcmfb.xmp_ln1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcn.msky130_fd_pr__pfet_01v8_lvt )
+* devices by block, as suffixes of the inoise_total vectors
+* the drawn core is left out, since its extracted devices are renumbered
+set bias_polys = ( )
+set bias_polys = ( $bias_polys _r.xdut.xgm_bias.xr_ref.rbody _r.xdut.xgm_bias.xr_pbias.rbody _r.xdut.xgm_bias.xr_pref.rbody _r.xdut.xgm_bias.xr_pcas.rbody _r.xdut.xgm_bias.xr_pcas_n.rbody _r.xdut.xgm_bias.xr_fsrc.rbody )
+set bias_polys = ( $bias_polys _r.xdut.xgm_bias.xr_fcas.rbody _r.xdut.xgm_bias.xr_csrc.rbody _r.xdut.xgm_bias.xr_ccas.rbody )
+set bias = ( $bias_polys )
+set bias = ( $bias .m.xdut.xgm_bias.xmn_ref1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref2.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_ref4.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias1.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias2.msky130_fd_pr__nfet_01v8 )
+set bias = ( $bias .m.xdut.xgm_bias.xmn_pbias3.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmn_pbias4.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_ref1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmp_ref4.msky130_fd_pr__pfet_01v8_lvt )
+set bias = ( $bias .m.xdut.xgm_bias.xmp_pcas.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_pcas.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_fsrc.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_fcas.msky130_fd_pr__nfet_01v8 .m.xdut.xgm_bias.xmp_csrc.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xgm_bias.xmn_ccas.msky130_fd_pr__nfet_01v8 )
+set cmfb_polys = ( )
+set cmfb_polys = ( $cmfb_polys _r.xdut.xcmfb.xr_ref.rbody _r.xdut.xcmfb.xr_pcas.rbody _r.xdut.xcmfb.xr_a1.rbody _r.xdut.xcmfb.xr_a2.rbody _r.xdut.xcmfb.xr_b1.rbody _r.xdut.xcmfb.xr_b2.rbody )
+set cmfb_polys = ( $cmfb_polys _r.xdut.xcmfb.xr_sense.rbody _r.xdut.xcmfb.xr_diode.rbody _r.xdut.xcmfb.xr_probe.rbody _r.xdut.xcmfb.xr_lp.rbody _r.xdut.xcmfb.xr_ln.rbody )
+set cmfb = ( $cmfb_polys )
+set cmfb = ( $cmfb .m.xdut.xcmfb.xmn_ref1.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_ref2.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_taila.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_tailb.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_pcas.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmp_pcas.msky130_fd_pr__pfet_01v8_lvt )
+set cmfb = ( $cmfb .m.xdut.xcmfb.xmn_a1.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_a2.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_b1.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_b2.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmp_sense.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_diode.msky130_fd_pr__pfet_01v8_lvt )
+set cmfb = ( $cmfb .m.xdut.xcmfb.xmp_lp1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcp.msky130_fd_pr__pfet_01v8_lvt )
+set cmfb = ( $cmfb .m.xdut.xcmfb.xmp_ln1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcn.msky130_fd_pr__pfet_01v8_lvt )
+set sources = ( _rinp _rinn )
+set polys = ( $bias_polys $cmfb_polys )
+set devices = ( $bias $cmfb $sources )
 
-* five largest contributions, in uVrms at the input
+* five largest named contributions, in uVrms at the input
 let count = 0
 foreach dev $devices
   let count = count + 1
@@ -125,13 +121,36 @@ while rank <= 5
   let rank = rank + 1
 end
 
+* contributions by block, the core as the remainder
+let bias_sum = 0
+foreach dev $bias
+  let bias_sum = bias_sum + inoise_total$dev
+end
+let cmfb_sum = 0
+foreach dev $cmfb
+  let cmfb_sum = cmfb_sum + inoise_total$dev
+end
+let sources_sum = 0
+foreach dev $sources
+  let sources_sum = sources_sum + inoise_total$dev
+end
+let core_sum = inoise_total - bias_sum - cmfb_sum - sources_sum
+let bias_uv = sqrt(bias_sum) * 1e6
+let cmfb_uv = sqrt(cmfb_sum) * 1e6
+let sources_uv = sqrt(sources_sum) * 1e6
+let core_uv = sqrt(core_sum) * 1e6
+echo "block gm_core: $&core_uv uVrms"
+echo "block gm_bias: $&bias_uv uVrms"
+echo "block cmfb: $&cmfb_uv uVrms"
+echo "source resistors: $&sources_uv uVrms"
+
 * poly resistors must make noise
 let poly_sum = 0
 foreach dev $polys
   let poly_sum = poly_sum + inoise_total$dev
 end
 let poly_uv = sqrt(poly_sum) * 1e6
-echo "poly resistors together: $&poly_uv uVrms"
+echo "poly resistors of gm_bias and cmfb together: $&poly_uv uVrms"
 
 * feedback DAC, plate noise and capacitance in the precharge state
 noise v(xunit.platep) vsig dec 10 1k 100g 1

@@ -33,7 +33,9 @@ xsar_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 * stand-in for the residue ota's bias diode
 xib_sar_standin ib_sar ib_sar vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loop breaks at the shunt gate of each half, in series with the opened poly link
+* loop breaks at the shunt gate of each half, across the poly link
+* the link needs no opening: it carries no current under current injection and only circulates
+* current through the source under voltage injection, and extracted devices cannot be named
 vinjp xdut.xgm.gp xdut.xgm.xp dc 0 ac 0
 iinjp 0 xdut.xgm.xp dc 0 ac 0
 vinjn xdut.xgm.gn xdut.xgm.xn dc 0 ac 0
@@ -43,8 +45,6 @@ iinjn 0 xdut.xgm.xn dc 0 ac 0
 .control
 set num_threads=1
 save xdut.xgm.xp xdut.xgm.gp xdut.xgm.xn xdut.xgm.gn vinjp#branch vinjn#branch
-alter @r.xdut.xgm.xr_probep.rbody[resistance]=1e15
-alter @r.xdut.xgm.xr_proben.rbody[resistance]=1e15
 
 * half p: voltage, then current injection
 alter vinjp acmag=1

@@ -20,15 +20,15 @@ Xmn_pbias2 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd
 Xmn_pbias3 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmn_pbias4 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xr_pbias pbias_s vss vss sky130_fd_pr__res_high_po w=0.35 l=96.54 $ 95 kOhm
-* unit source 0.5 uA with 0.22 V across its resistor; more drop costs the source-node current source its stiffness at ss_cold
-Xr_pref vdd pref_s vss sky130_fd_pr__res_high_po w=0.35 l=111.93 $ 110 kOhm
+* unit source 0.5 uA with 0.12 V across its resistor; ss_cold leaves 0.4 V above the source node and the current source needs 0.28 V of it to stay stiff
+Xr_pref vdd pref_s vss sky130_fd_pr__res_high_po w=0.35 l=60.67 $ 60 kOhm
 Xmp_ref1 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units
 Xmp_ref2 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp_ref3 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp_ref4 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* x-node cascode gate, 0.42 V below vdd plus a gate-source drop
-Xr_pcas vdd pcas_s vss sky130_fd_pr__res_high_po w=0.35 l=860.88 $ 840 kOhm
+* x-node cascode gate, 0.32 V below vdd plus a gate-source drop
+Xr_pcas vdd pcas_s vss sky130_fd_pr__res_high_po w=0.35 l=656.69 $ 640 kOhm
 Xmp_pcas vpc vpc pcas_s pcas_s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the x-node cascodes
 Xmn_pcas vpc ib pcas_n vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit
 Xr_pcas_n pcas_n vss vss sky130_fd_pr__res_high_po w=0.35 l=388.94 $ 380 kOhm
@@ -36,13 +36,13 @@ Xr_pcas_n pcas_n vss vss sky130_fd_pr__res_high_po w=0.35 l=388.94 $ 380 kOhm
 * folded cascode gate, sets the input drains at 0.30 V
 * the source node falls to 0.62 V at ff_hot while this level rises with I R; 0.30 V leaves 0.25 V
 * across the input device there and keeps the sinks below it saturated at every corner
-Xr_fsrc vdd fsrc_s vss sky130_fd_pr__res_high_po w=0.35 l=450.5 $ 440 kOhm
+Xr_fsrc vdd fsrc_s vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
 Xmp_fsrc vbc vbp fsrc_s fsrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
-Xmn_fcas vbc vbc fcas_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the folded cascodes
+Xmn_fcas vbc vbc fcas_s vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ density of the folded cascodes
 Xr_fcas fcas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=610 $ 594 kOhm
 
 * shunt and mirror cascode gate, cascode sources at 0.46 V
-Xr_csrc vdd csrc_s vss sky130_fd_pr__res_high_po w=0.35 l=450.5 $ 440 kOhm
+Xr_csrc vdd csrc_s vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
 Xmp_csrc vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
 Xmn_ccas vcn vcn ccas_s vss sky130_fd_pr__nfet_01v8 w=4.8 l=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ a fifth of the cascode width at a fifth of its current
 Xr_ccas ccas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=930 $ 906 kOhm

@@ -1,7 +1,7 @@
 .subckt gm_core inp inn outp outn ib vbp vpc vbc vcn pd_on vdd vss
 
 * half p: current source into the source node
-Xr_csp vdd csp vss sky130_fd_pr__res_high_po w=0.35 l=63.71 $ 63 kOhm
+Xr_csp vdd csp vss sky130_fd_pr__res_high_po w=0.35 l=34.25 $ 34 kOhm
 Xmp_csp1 sp vbp csp csp sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3.5 uA in seven units
 Xmp_csp2 sp vbp csp csp sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp_csp3 sp vbp csp csp sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -21,8 +21,8 @@ Xmn_kp1 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps
 Xmn_kp2 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmn_kp3 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xr_kp kp vss vss sky130_fd_pr__res_high_po w=0.35 l=129.37 $ 127 kOhm
-Xmn_fp xp vbc dp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
-Xr_pxp vdd pxp vss sky130_fd_pr__res_high_po w=0.35 l=450.5 $ 440 kOhm
+Xmn_fp xp vbc dp vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 uA, 16 um^2 against flicker; a wider one costs phase margin
+Xr_pxp vdd pxp vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
 Xmp_pxp pcp vbp pxp pxp sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA, one unit
 Xmp_pcp xp vpc pcp pcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -30,14 +30,14 @@ Xmp_pcp xp vpc pcp pcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 Xmn_shcp sp vcn shdp vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, large because its offset moves the copy ratio near full current
 * 100 Ohm poly link in the shunt gate line; the loop-gain bench opens it and inserts its probe
 Xr_probep xp gp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-Xmn_shp shdp gp shsp vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset; 600 um^2 against flicker
+Xmn_shp shdp gp shsp vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset; 800 um^2 against flicker
 Xr_shp shsp vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm, 0.26 V at 3.5 uA, 0.30 V at ff_hot under the cascode
 Xmn_mcp outp vcn mdp vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode
-Xmn_mp mdp xp msp vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to the shunt device
+Xmn_mp mdp xp msp vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matched to the shunt device
 Xr_mp msp vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm
 
 * half n: current source into the source node
-Xr_csn vdd csn vss sky130_fd_pr__res_high_po w=0.35 l=63.71 $ 63 kOhm
+Xr_csn vdd csn vss sky130_fd_pr__res_high_po w=0.35 l=34.25 $ 34 kOhm
 Xmp_csn1 sn vbp csn csn sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3.5 uA in seven units
 Xmp_csn2 sn vbp csn csn sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp_csn3 sn vbp csn csn sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -57,8 +57,8 @@ Xmn_kn1 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps
 Xmn_kn2 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xmn_kn3 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xr_kn kn vss vss sky130_fd_pr__res_high_po w=0.35 l=129.37 $ 127 kOhm
-Xmn_fn xn vbc dn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
-Xr_pxn vdd pxn vss sky130_fd_pr__res_high_po w=0.35 l=450.5 $ 440 kOhm
+Xmn_fn xn vbc dn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 uA, 16 um^2 against flicker; a wider one costs phase margin
+Xr_pxn vdd pxn vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
 Xmp_pxn pcn vbp pxn pxn sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA, one unit
 Xmp_pcn xn vpc pcn pcn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -66,10 +66,10 @@ Xmp_pcn xn vpc pcn pcn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 Xmn_shcn sn vcn shdn vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, large because its offset moves the copy ratio near full current
 * 100 Ohm poly link in the shunt gate line; the loop-gain bench opens it and inserts its probe
 Xr_proben xn gn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-Xmn_shn shdn gn shsn vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset; 600 um^2 against flicker
+Xmn_shn shdn gn shsn vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset; 800 um^2 against flicker
 Xr_shn shsn vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm, 0.26 V at 3.5 uA, 0.30 V at ff_hot under the cascode
 Xmn_mcn outn vcn mdn vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode
-Xmn_mn mdn xn msn vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matched to the shunt device
+Xmn_mn mdn xn msn vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matched to the shunt device
 Xr_mn msn vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm
 
 * degeneration, 200 kOhm in eight 25 kOhm segments for interdigitation
@@ -83,43 +83,7 @@ Xr_s7 rs6 rs7 vss sky130_fd_pr__res_high_po w=1.41 l=109.76
 Xr_s8 rs7 sn vss sky130_fd_pr__res_high_po w=1.41 l=109.76
 
 * power-down clamps
-Xmn_off_xp xp pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmn_off_xn xn pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmn_off_xp xp pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmn_off_xn xn pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cwire_csp csp vss 1f
-cwire_sp sp vss 5f
-cwire_dp dp vss 1f
-cwire_inp inp vss 5f
-cwire_kp kp vss 1f
-cwire_xp xp vss 3f
-cwire_pxp pxp vss 1f
-cwire_pcp pcp vss 1f
-cwire_shdp shdp vss 1f
-cwire_gp gp vss 1f
-cwire_shsp shsp vss 1f
-cwire_outp outp vss 20f
-cwire_mdp mdp vss 1f
-cwire_msp msp vss 1f
-cwire_csn csn vss 1f
-cwire_sn sn vss 5f
-cwire_dn dn vss 1f
-cwire_inn inn vss 5f
-cwire_kn kn vss 1f
-cwire_xn xn vss 3f
-cwire_pxn pxn vss 1f
-cwire_pcn pcn vss 1f
-cwire_shdn shdn vss 1f
-cwire_gn gn vss 1f
-cwire_shsn shsn vss 1f
-cwire_outn outn vss 20f
-cwire_mdn mdn vss 1f
-cwire_msn msn vss 1f
-cwire_rs1 rs1 vss 1f
-cwire_rs2 rs2 vss 1f
-cwire_rs3 rs3 vss 1f
-cwire_rmid rmid vss 1f
-cwire_rs5 rs5 vss 1f
-cwire_rs6 rs6 vss 1f
-cwire_rs7 rs7 vss 1f
 .ends gm_core
