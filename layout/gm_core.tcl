@@ -50,8 +50,8 @@ set rows {
     {res xr_pxn1 0p35 81.88 1 {vdd pxn_1}}
     {res xr_pxn2 0p35 81.88 1 {pxn_1 pxn_2}}
     {res xr_pxn3 0p35 81.88 1 {pxn_2 pxn}}
-    {res xr_probep 5p73 0.5 1 {xp gp}}
-    {res xr_proben 5p73 0.5 1 {xn gn}}
+    {res xr_probep 5p73 1 1 {xp gp}}
+    {res xr_proben 5p73 1 1 {xn gn}}
   }
   {
     {mos xmp_dummy1 pfet 40 4 sp sp sp sp}
@@ -139,7 +139,7 @@ proc mos_terminals {type w l nets x y half_w half_h} {
 proc res_terminals {type l nx nets x y half_w half_h} {
   set pins [list [list [expr {$x - $half_w}] [expr {$y + $half_h - 0.3}] vss]]
   set pitch [dict get {0p35 0.83 0p69 1.17 1p41 1.89 5p73 6.21} $type]
-  set end_y [expr {$type eq "5p73" ? 1.2475 : $l / 2.0 + 1.0}]
+  set end_y [expr {$l / 2.0 + 1.0}]
   for {set i 0} {$i < $nx} {incr i} {
     set sx [expr {$x + ($i - ($nx - 1) / 2.0) * $pitch}]
     set top_net [lindex $nets [expr {2 * $i}]]

@@ -28,8 +28,8 @@ Xmp_pcp xp vpc pcp pcp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 
 * half p: shunt device at the source node and its output copy
 Xmn_shcp sp vcn shdp vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, large because its offset moves the copy ratio near full current
-* 100 Ohm poly link in the shunt gate line; the loop-gain bench opens it and inserts its probe
-Xr_probep xp gp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* poly link in the shunt gate line, which the loop-gain bench bridges with its probe
+Xr_probep xp gp vss sky130_fd_pr__res_high_po w=5.73 l=1
 Xmn_shp shdp gp shsp vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset; 800 um^2 against flicker
 Xr_shp shsp vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm, 0.26 V at 3.5 uA, 0.30 V at ff_hot under the cascode
 Xmn_mcp outp vcn mdp vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode
@@ -64,8 +64,8 @@ Xmp_pcn xn vpc pcn pcn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 
 * half n: shunt device at the source node and its output copy
 Xmn_shcn sn vcn shdn vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, large because its offset moves the copy ratio near full current
-* 100 Ohm poly link in the shunt gate line; the loop-gain bench opens it and inserts its probe
-Xr_proben xn gn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* poly link in the shunt gate line, which the loop-gain bench bridges with its probe
+Xr_proben xn gn vss sky130_fd_pr__res_high_po w=5.73 l=1
 Xmn_shn shdn gn shsn vss sky130_fd_pr__nfet_01v8 w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 2.5 uA quiescent, 1.5 to 3.5 uA; weak inversion keeps gm R above 5, so mismatch to its copy stays a fixed offset; 800 um^2 against flicker
 Xr_shn shsn vss vss sky130_fd_pr__res_high_po w=0.69 l=161.84 $ 75 kOhm, 0.26 V at 3.5 uA, 0.30 V at ff_hot under the cascode
 Xmn_mcn outn vcn mdn vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode
