@@ -68,7 +68,6 @@ setplot noise2
 let irn_front = sqrt(inoise_total)
 set irn_front = "$&irn_front"
 
-
 * devices by block, as suffixes of the inoise_total vectors
 * the drawn core is left out, since its extracted devices are renumbered
 set bias_polys = ( )
@@ -187,14 +186,15 @@ op
 let kt = v(kt) * 1e-21
 
 * sampled noise referred to the input
-* each side carries Gm T v of signal charge; 15 units a side, each precharged and dumped once a sample
+* each side carries Gm T v of signal charge and its own noise, so the differential count divides the
+* summed charge variance of both sides by four; 15 units a side, each precharged and dumped once a sample
 let tsample = 781.25e-9
 let osr = 64
 let units = 15
 let csample = 0.43e-12
 let qsq_dac = units * ($cplate_p^2 * ($vsq_pre_p + $vsq_dump_p) + $cplate_n^2 * ($vsq_pre_n + $vsq_dump_n))
 let irn_dac = sqrt(qsq_dac / 4) / ($gm * tsample) / sqrt(osr)
-let irn_samp = sqrt(2 * kt * csample / 2) / ($gm * tsample) / sqrt(osr)
+let irn_samp = sqrt(2 * 2 * kt * csample / 4) / ($gm * tsample) / sqrt(osr)
 
 * results
 let gm_us = $gm * 1e6
