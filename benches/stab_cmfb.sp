@@ -37,6 +37,10 @@ xib_sar_standin ib_sar ib_sar vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as
 vinj xdut.xcmfb.vgate xdut.xcmfb.vload dc 0 ac 0
 iinj 0 xdut.xcmfb.vload dc 0 ac 0
 
+* options
+* KLU gives the same loop gain as Sparse at less cost
+.option klu
+
 * control
 .control
 set num_threads=1

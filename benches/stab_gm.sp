@@ -41,6 +41,10 @@ iinjp 0 xdut.xgm.xp dc 0 ac 0
 vinjn xdut.xgm.gn xdut.xgm.xn dc 0 ac 0
 iinjn 0 xdut.xgm.xn dc 0 ac 0
 
+* options
+* KLU gives the same loop gain as Sparse at less cost
+.option klu
+
 * control
 .control
 set num_threads=1
