@@ -23,12 +23,12 @@ set rows {
     {mos xmn_shcn nfet 24 4 sn vcn shdn vss}
   }
   {
-    {mos xmn_kp1 nfet 10 20 dp ib kp vss}
-    {mos xmn_kn1 nfet 10 20 dn ib kn vss}
-    {mos xmn_kp2 nfet 10 20 dp ib kp vss}
-    {mos xmn_kn2 nfet 10 20 dn ib kn vss}
-    {mos xmn_kp3 nfet 10 20 dp ib kp vss}
-    {mos xmn_kn3 nfet 10 20 dn ib kn vss}
+    {mos xmn_kp1 nfet 8 16 dp ib kp vss}
+    {mos xmn_kn1 nfet 8 16 dn ib kn vss}
+    {mos xmn_kp2 nfet 8 16 dp ib kp vss}
+    {mos xmn_kn2 nfet 8 16 dn ib kn vss}
+    {mos xmn_kp3 nfet 8 16 dp ib kp vss}
+    {mos xmn_kn3 nfet 8 16 dn ib kn vss}
     {mos xmn_fp nfet 8 2 xp vbc dp vss}
     {mos xmn_fn nfet 8 2 xn vbc dn vss}
     {mos xmn_off_xp nfet 1 1 xp pd_on vss vss}

@@ -6,19 +6,19 @@ Xinv_pdbuf pd_b vss vss vdd vdd pd_on sky130_fd_sc_hd__inv_1
 
 * nmos reference
 * unit sink 0.5 uA with 0.19 V across its resistor; the ib diode is four units
-* the wide unit keeps its saturation voltage low enough for the sinks at ff_hot, where I R is about 20% above tt
-Xmn_ref1 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA in four units
-Xmn_ref2 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn_ref3 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn_ref4 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W = 8 keeps the saturation voltage low enough for the sinks at ff_hot, where I R is about 20% above tt; wider units slow the ib line after power-down
+Xmn_ref1 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA in four units
+Xmn_ref2 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_ref3 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_ref4 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xr_ref ref_s vss vss sky130_fd_pr__res_high_po w=0.35 l=96.54 $ 95 kOhm
 
 * pmos reference
 * four units on the pmos reference hold the time constant of vbp near 2 us against its gates
-Xmn_pbias1 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA in four units
-Xmn_pbias2 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn_pbias3 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn_pbias4 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmn_pbias1 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA in four units
+Xmn_pbias2 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_pbias3 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_pbias4 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xr_pbias pbias_s vss vss sky130_fd_pr__res_high_po w=0.35 l=96.54 $ 95 kOhm
 * unit source 0.5 uA with 0.12 V across its resistor; ss_cold leaves 0.4 V above the source node and the current source needs 0.28 V of it to stay stiff
 Xr_pref vdd pref_s vss sky130_fd_pr__res_high_po w=0.35 l=60.67 $ 60 kOhm
@@ -30,7 +30,7 @@ Xmp_ref4 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4
 * x-node cascode gate, 0.32 V below vdd plus a gate-source drop
 Xr_pcas vdd pcas_s vss sky130_fd_pr__res_high_po w=0.35 l=656.69 $ 640 kOhm
 Xmp_pcas vpc vpc pcas_s pcas_s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the x-node cascodes
-Xmn_pcas vpc ib pcas_n vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit
+Xmn_pcas vpc ib pcas_n vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
 Xr_pcas_n pcas_n vss vss sky130_fd_pr__res_high_po w=0.35 l=388.94 $ 380 kOhm
 
 * folded cascode gate, sets the input drains at 0.30 V

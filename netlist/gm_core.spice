@@ -17,9 +17,9 @@ Xmp_inp3 dp inp sp sp sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80
 Xmp_inp4 dp inp sp sp sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * half p: folded cascode auxiliary amplifier
-Xmn_kp1 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.5 uA in three units, 0.19 V
-Xmn_kp2 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn_kp3 dp ib kp vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmn_kp1 dp ib kp vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 uA in three units, 0.19 V
+Xmn_kp2 dp ib kp vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_kp3 dp ib kp vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xr_kp kp vss vss sky130_fd_pr__res_high_po w=0.35 l=129.37 $ 127 kOhm
 Xmn_fp xp vbc dp vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 uA, 16 um^2 against flicker; a wider one costs phase margin
 Xr_pxp vdd pxp vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
@@ -53,9 +53,9 @@ Xmp_inn3 dn inn sn sn sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80
 Xmp_inn4 dn inn sn sn sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * half n: folded cascode auxiliary amplifier
-Xmn_kn1 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.5 uA in three units, 0.19 V
-Xmn_kn2 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xmn_kn3 dn ib kn vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmn_kn1 dn ib kn vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.5 uA in three units, 0.19 V
+Xmn_kn2 dn ib kn vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_kn3 dn ib kn vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xr_kn kn vss vss sky130_fd_pr__res_high_po w=0.35 l=129.37 $ 127 kOhm
 Xmn_fn xn vbc dn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.5 uA, 16 um^2 against flicker; a wider one costs phase margin
 Xr_pxn vdd pxn vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
