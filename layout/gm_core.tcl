@@ -122,6 +122,7 @@ proc place {gen inst params x y} {
 }
 
 # terminals as {x y net}, each with its via to metal2 drawn
+# offsets are the generator's: contacts l/2 + 0.145 from the gate centre, gate strip above the channel, guard ring on the fixed box
 proc mos_terminals {type w l nets x y half_w half_h} {
   lassign $nets drain gate source body
   set gate_dy [expr {$type eq "pfet" ? 0.32 : 0.275}]
@@ -136,6 +137,7 @@ proc mos_terminals {type w l nets x y half_w half_h} {
   return $pins
 }
 
+# stripes at w + 0.48 pitch, contacts centred 1 um beyond each end of the body
 proc res_terminals {type l nx nets x y half_w half_h} {
   set pins [list [list [expr {$x - $half_w}] [expr {$y + $half_h - 0.3}] vss]]
   set pitch [dict get {0p35 0.83 0p69 1.17 1p41 1.89 5p73 6.21} $type]
