@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix.
+Each failure met while the design was built, with its cause and the fix.
 Figures are from the schematic at the corner named, by `signoff sim` of the
 block's bench or by ngspice runs of scratch copies of that bench with the
-corner's header; none is from a model or an extracted layout.
+corner's header, unless a note says the Gm core was extracted. None is from a
+model.
 
 Bias generator
 --------------
@@ -79,6 +80,39 @@ Larger folded cascodes
    Folded-cascode devices of W = 16, L = 4, tried against their flicker, cost
    phase margin (stab_gm 43.0 degrees at ff_hot) and were not kept.
 
+Noise against linearity at ss_hot
+   Sizing the front end for a whole noise estimate of 22 uVrms at ss_hot was
+   tried in several steps, each measured with gm_lin and stab_gm at the four
+   corners. Raising the source current sources' degeneration from 0.12 to
+   0.17 V left them 0.12 V above saturation at ss_cold and gave gm_alone
+   0.34%. Raising the shunt and mirror degeneration from 75 to 90 kOhm gave
+   gm_lin 0.42% at ff_hot through the shunt cascode. Raising the input drains
+   from 0.30 to 0.35 V gave 0.17% at ff_hot. Input devices of W = 80 gave
+   0.104% at ff_hot for 0.14 uVrms less noise. Halving the input current
+   raised the noise from 22.0 to 23.6 uVrms, because the loop refers the sink
+   and x-node source noise to the input by 1 + 2/(gm_in R_S). cmfb loads
+   dropping 0.35 V cost stab_cmfb (47.6 degrees at ff_hot). What was kept:
+   nmos bias units of W = 8, L = 16 at 0.19 V, shunt and mirror devices of
+   W = 80, L = 10, folded cascodes of W = 8, L = 2 and cmfb loads at 0.3 V,
+   which give 22.62 uVrms at ss_hot with the core extracted, against the 22
+   uVrms aimed at for a 10% margin under the 25 uVrms limit.
+
+Slower wake-up from larger bias units
+   Nmos bias units of W = 10, L = 20 settled the shunt gates and source nodes
+   within 2 mV only 17.6 us after pd fell at ss_cold, against 12.3 us before.
+   W = 8, L = 16 keeps most of the noise gain (14.3 us).
+
+Magic's rules on the kit's own resistor
+   Magic's P+poly.1a flags the generator's 5.73 um wide resistor at
+   l = 0.5 um, so the probe links are 1 um long. The generator's snake
+   resistor extracted 0.8% short of its segments and carried no metal on its
+   contacts; R_S is drawn as series stripes instead, which LVS merges.
+
+Magic refused a cell placed on another
+   A new use placed exactly on an existing use of the same generated cell
+   keeps an empty name ("Cell identifier not changed"). The script creates
+   each device away from the layout and then moves it into place.
+
 Quantizer
 ---------
 
@@ -106,19 +140,35 @@ Power-down leakage of short PMOS devices
    kit's model; the quantizer drew 356 nA in power-down. Every regular PMOS of
    the block is now 0.25 um long (1.8 nA).
 
-Residue integrator common mode (open)
+Residue integrator common mode
    Each integrate phase, about 3.5 fF of parasitic capacitance on the C_RS
    plates pulls the residue OTA's input toward the top plates' common mode,
-   and the inverter OTA has nothing else that holds its own. Over 24 samples
-   its output common mode moved from 0.938 to 0.974 V at tt and from 0.661 to
-   0.623 V at ss_cold, still moving; near 0.60 V the comparator's residue pair
-   keeps only 0.55 to 0.7 of its weight, which moves the quantizer's noise
-   transfer pole to about 0.35. A first fix (attempt 1), current-fed rails with
-   a switched-capacitor common-mode loop referenced to vmid, held the output at
-   0.939 V (tt) and 0.830 V (ss_cold) over 64 samples, but lowered the OTA's
-   DC gain from 27.4 to 23.0 dB, the residue gain from 0.993 to 0.974 and raised
-   the block's power from 4.5 to 5.6 uW, so it was not taken. The first cut
-   stays in the design; its noise shaping is weaker at ss_cold than planned.
+   and the inverter OTA of the first cut had nothing that held its own. Over
+   24 samples its output common mode moved from 0.938 to 0.974 V at tt and
+   from 0.661 to 0.623 V at ss_cold, still moving. A first fix (attempt 1),
+   current-fed rails with a switched-capacitor loop referenced to vmid, cost
+   OTA gain, residue gain and power and was not taken. The inverters now run
+   between current-fed rails, and two sense pairs compare the outputs with
+   vmid and feed the top rail through a mirror. The residue bench reads a
+   drift of 0.07 mV a sample or less, a level within 8.7 mV of the top
+   plates and a residue gain of 0.982 to 1.004 over the four corners.
+
+Starved rails in the common-mode loop
+   A single W = 1, L = 8 sense tail gave 1/25 of the bias diode's current
+   instead of 1/8, and one W = 8 PMOS mirrored only 2.5 times a W = 1 diode,
+   through the kit's width term. The rail fell to 0.48 V and the tail went
+   into triode. Four W = 1, L = 2 units in series make each tail, and the
+   rail source is eleven unit devices.
+
+Low-Vt PMOS with its bulk on the rail
+   With the gm PMOS bulk on its floating source rail, vsg (here also vsd)
+   was 0.14 V at ff_hot and the loop gain fell to 8.1 dB. The bulk is on vdd
+   and L = 2.
+
+Common-mode loop phase margin
+   With the first cut's common-mode loads kept, the loop gain was 24 dB and
+   the phase margin 29 degrees at tt. The loads were removed and each rail
+   got 0.2 pF.
 
 Control logic in the simulator
 ------------------------------
@@ -129,9 +179,21 @@ Outputs scrambled through d_cosim
    list as the vector's MSB. The wrapper now drives two 24-bit vectors in the
    deck's order, and the build checks the order that vlnggen wrote.
 
+Simulation cost
+---------------
+
 Logic on kit cells too slow to simulate
-   The mapped logic (141 cells) costs 75 to 100 CPU seconds a sample in
-   ngspice, and the whole circuit with the logic in d_cosim about 9 to 17 s a
-   sample, against 2 to 8 s in the plan. The whole-circuit records were cut
-   (dc_transfer 16 + 64 + 8 + 64 samples, wakeup 48 + 32, power 8 + 4), and
-   the global reltol of 1e-4, which doubled the cost, was dropped.
+   The mapped logic (141 cells) cost 75 to 100 CPU seconds a sample in
+   ngspice on the Sparse solver, and the whole circuit with the logic in
+   d_cosim about 9 to 17 s a sample, against 2 to 8 s in the plan. The global
+   reltol of 1e-4, which doubled the cost, was dropped, every transient deck
+   now sets KLU, and pdown runs two samples with the clock and one after it
+   stops (233 CPU s a run at tt, against 432 s for four and four, with
+   ipd_ua 0.3206 against 0.3204).
+
+Merged capacitor units with too much mismatch
+   The kit's cap_mim_m3_1 in the models that signoff loads takes mult, not
+   mf: an instance of 124 units with m = mf = 124 had the right capacitance
+   but about 11 times the mismatch of 124 separate units over 30 seeds
+   (1.42 fF against 0.131 fF). Units that always switch together are one
+   instance with m = mult = N (0.144 fF over the same seeds).
