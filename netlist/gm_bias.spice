@@ -14,18 +14,26 @@ Xmn_ref4 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.
 Xr_ref ref_s vss vss sky130_fd_pr__res_high_po w=0.35 l=96.54 $ 95 kOhm
 
 * pmos reference
-* four units on the pmos reference hold the time constant of vbp near 2 us against its gates
-Xmn_pbias1 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA in four units
+* eight units on the pmos reference halve the time constant of vbp against the gates of the core's current sources
+Xmn_pbias1 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA in eight units
 Xmn_pbias2 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmn_pbias3 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmn_pbias4 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xr_pbias pbias_s vss vss sky130_fd_pr__res_high_po w=0.35 l=96.54 $ 95 kOhm
+Xmn_pbias5 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_pbias6 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_pbias7 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmn_pbias8 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xr_pbias pbias_s vss vss sky130_fd_pr__res_high_po w=0.35 l=48.27 $ 47.5 kOhm
 * unit source 0.5 uA with 0.12 V across its resistor; ss_cold leaves 0.4 V above the source node and the current source needs 0.28 V of it to stay stiff
-Xr_pref vdd pref_s vss sky130_fd_pr__res_high_po w=0.35 l=60.67 $ 60 kOhm
-Xmp_ref1 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units
+Xr_pref vdd pref_s vss sky130_fd_pr__res_high_po w=0.35 l=30.34 $ 30 kOhm
+Xmp_ref1 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight units
 Xmp_ref2 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp_ref3 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xmp_ref4 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmp_ref5 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmp_ref6 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmp_ref7 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmp_ref8 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * x-node cascode gate, 0.32 V below vdd plus a gate-source drop
 Xr_pcas vdd pcas_s vss sky130_fd_pr__res_high_po w=0.35 l=656.69 $ 640 kOhm
@@ -42,10 +50,15 @@ Xmn_fcas vbc vbc fcas_s vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 Xr_fcas fcas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=610 $ 594 kOhm
 
 * shunt and mirror cascode gate, cascode sources at 0.46 V
-Xr_csrc vdd csrc_s vss sky130_fd_pr__res_high_po w=0.35 l=245.64 $ 240 kOhm
-Xmp_csrc vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one unit
-Xmn_ccas vcn vcn ccas_s vss sky130_fd_pr__nfet_01v8 w=4.8 l=4 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ a fifth of the cascode width at a fifth of its current
-Xr_ccas ccas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=930 $ 906 kOhm
+* four units at a quarter of the resistance, because the output common mode couples into vcn through
+* the cascodes while it recovers from the wake-up
+Xr_csrc vdd csrc_s vss sky130_fd_pr__res_high_po w=0.35 l=61.41 $ 60 kOhm
+Xmp_csrc vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units
+Xmp_csrc2 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmp_csrc3 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmp_csrc4 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xmn_ccas vcn vcn ccas_s vss sky130_fd_pr__nfet_01v8 w=19.2 l=4 ad=5.568 as=5.568 pd=39.38 ps=39.38 $ four fifths of the cascode width at four fifths of its current
+Xr_ccas ccas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=232.5 $ 226.5 kOhm
 
 * power-down clamps
 Xmn_off_ib ib pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

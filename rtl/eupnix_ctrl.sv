@@ -20,7 +20,7 @@ module eupnix_ctrl (
     output logic        ready
 );
 
-  localparam int ResetSamples = 8;
+  localparam int ResetSamples = 12;
   localparam int BoostSamples = 4;
   localparam int ReadySamples = 32;
 
