@@ -2,8 +2,8 @@ active power of the whole modulator with the mapped logic
 
 * parameters
 .param tclk=48.828125n tsample=781.25n trelease=100n
-.param tfrom={trelease + 8*tsample}
-.param tstop={trelease + 12*tsample}
+.param tfrom={trelease + 12*tsample}
+.param tstop={trelease + 16*tsample}
 .csparam tfrom={tfrom}
 .csparam tstop={tstop}
 
@@ -29,7 +29,7 @@ rlegn sensor_n inn 10k
 set num_threads=1
 save i(vsupply) v(vdd) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
 tran 12.20703125n $&tstop
-* four whole samples after the integrator reset has ended
+* four whole samples after the integrators are released
 meas tran supply avg i(vsupply) from=$&tfrom to=$&tstop
 meas tran level avg v(vdd) from=$&tfrom to=$&tstop
 let active_uw = -supply*level*1e6
