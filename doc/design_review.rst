@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and later cases came from a second reading of the
-plan. Each finding is listed with the case that fails, its severity, the fix
-and the bench or run that covers it. Where the cover is not built yet, the
-item stands in signoff/pending.
+plan (R1 to R11, S1, S2). The first circuit on transistors was then read as
+netlists, benches and waveforms (C1 to C15, and the rows after them). Each
+finding is listed with the case that fails, its severity, the fix and the
+bench or run that covers it. Where the cover is not built yet, the item stands
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +60,7 @@ item stands in signoff/pending.
        the ramp case is timed from vdd reaching its corner value; the wake-up
        bench prints its window when ready never rises or the code stops
        toggling; every bench that never reaches its state prints its window.
-     - bias_startup with the planted fault no_startup; wakeup
+     - bias_startup with the planted fault no_startup; wakeup (dc_transfer)
    * - R7
      - A model started from its own state spends half of the agreement limit
        on the window's phase.
@@ -77,8 +79,8 @@ item stands in signoff/pending.
        late and the integrators are released too early at ss_cold.
      - breaks row (4)
      - A wake-up boost in bias_gen for the first 4 samples; the integrators are
-       held for 8 samples.
-     - wakeup, bias_startup
+       held for 12 samples (8 in the first cut, see C5).
+     - wakeup, bias_startup, gm_wake_settling
    * - R10
      - The logic costs 20 to 25 uW, against 10 uW budgeted.
      - understates row (6)
@@ -98,9 +100,10 @@ item stands in signoff/pending.
      - hides a miss of row (4)
      - Every bias and common-mode node has a power-down level (vmid, the bias
        pins and the Gm cell's inner nodes are pulled to a rail). The wake-up
-       bench starts from the operating point with pd high and takes the final
-       value from the 64 samples after the wake window.
-     - wakeup
+       bench started from the operating point with pd high. dc_transfer's two
+       runs now do the same and take the final value from their own 128
+       averaged samples.
+     - wakeup (dc_transfer.wake_us)
    * - S2
      - Powered up with pd low, the registers start at random: ready can be
        high at once and the integrator reset skipped.
@@ -108,3 +111,136 @@ item stands in signoff/pending.
      - pd must be held high until vdd is in range (Ports, in the datasheet);
        there is no power-on clear.
      - not simulated; the rule is in the datasheet
+   * - C1
+     - The feedback DAC always selects the same units in the same order, so
+       unit mismatch enters at the input unshaped.
+     - breaks row (3) in the review's loop models
+     - Data-weighted averaging of the 15 units; decided with the model. The
+       kit's models that signoff loads give cap_mim_m3_1 a mismatch of 0.47%
+       over the square root of the area in um^2 (sw_mm_cmim), not the 2.8%
+       the review assumed, so a 100 fF unit draws about 0.07%.
+     - sndr (pending: the model is not built)
+   * - C2
+     - The CDAC's 2.9 fF units give quantizer level errors that neither the
+       NS-SAR nor the leaky first integrator shapes.
+     - breaks row (3) in the review's loop models
+     - Decided with the model (rotating unary cells or a smaller lambda). The
+       same mismatch figure as in C1 applies: about 0.41% for a 2.9 fF unit.
+     - sndr (pending)
+   * - C3
+     - The residue OTA's output common mode had no level of its own and
+       drifted toward 0.5 V at ss_cold, where the residue pair loses its
+       weight.
+     - breaks row (3)
+     - Current-fed rails with a common-mode loop to vmid (sense pairs into the
+       top rail's mirror). The residue bench starts near its settled level by
+       nodeset and reads the drift over its last samples.
+     - residue at the four corners (drift 0.07 mV a sample or less, gain
+       0.982 to 1.004); ota_cm_stability (stab_ota_cm, 82.8 to 108.6 deg)
+   * - C4
+     - The span at ff_hot was 43.4% FS against 56% predicted, and dac_charge
+       counted charge only in the dump window.
+     - breaks row (7)
+     - dac_charge integrates the unit's charge over a whole sample at the
+       corner's vmid and prints the off-state leakage; see the Feedback DAC
+       notes in doc/failures.rst for the cause found.
+     - dac_charge at the four corners; function_corners
+   * - C5
+     - The Gm cell's source nodes and shunt gates were still moving when the
+       integrators were released (57% off at tt in the block bench, 61% in the
+       whole circuit), which hid the wake-up row's margin.
+     - hides row (4) margin
+     - Faster vbp and vcn references in gm_bias, ib_gm at three times its
+       current during the boost, the integrators released after 12 samples.
+       The block bench settles within 2% before release at every corner; the
+       whole circuit does not yet (see signoff/pending).
+     - gm_wake_settling (wake_gm); dc_transfer prints release_error_pct
+   * - C6
+     - Row (1)'s estimate left out the DAC's sampled noise and the quantizer's
+       sampling kT/C, with the front end at 24.2 of 25 uVrms at ss_hot.
+     - 2% margin
+     - The noise bench prints the front end's .noise, the DAC's charge noise
+       from .noise of one unit in its precharge and dump states, the sampling
+       kT/C, and their root sum, which the row judges. The front end was
+       resized toward 22 uVrms at ss_hot and reached 22.62 (9.5% margin).
+     - noise at the four corners
+   * - C7
+     - The stability benches printed 180 degrees plus the phase at unity gain
+       without the loop's sign, so an inverted loop passed.
+     - a broken loop passes
+     - benches/stability.py reads the loop gain that each deck writes, prints
+       0 when the low-frequency phase is not within 90 degrees of 0, and takes
+       the worst margin over every unity crossing.
+     - tests/test_stability.py with tests/cases/two_pole_loop.sp (both signs)
+   * - C8
+     - stab_ota and residue used an ideal 1 uA and an ideal vmid.
+     - corners not seen
+     - Both, and stab_ota_cm, are biased from bias_gen.
+     - ota_stability, ota_cm_stability, residue
+   * - C9
+     - Kit cells ran with no junction areas or wire loads.
+     - understates rows (5) and (6)
+     - Every kit cell is simulated with the kit's layout extracted
+       (parasitics = "c"); a test checks that each kit cell used has its
+       entry. pd_current at tt rose from 0.145 to 0.321 uA.
+     - pd_current, active_power, tests/test_kit_cells.py
+   * - C10
+     - The unit tests passed with the settling band doubled or halved, the
+       release time's sign flipped, or the code read at valid's edge, and the
+       bench mains were untested.
+     - tests blind
+     - Known-answer cases for each: a slow exponential that enters the 1%
+       band at a known sample, a nonzero release, a code that stands only in
+       the middle of valid, NaN and reversed records, and dc_transfer's main
+       on a fake run folder. Each of the five mutations fails a test.
+     - tests/test_measure.py, tests/test_dc_transfer.py
+   * - C11
+     - Nothing showed that the mapped logic behaves like the RTL.
+     - power row blind
+     - make logic simulates the mapped netlist on the kit's unit-delay models
+       against the RTL, comparing every output twice a clock period over 200
+       samples with power-down at several phases; the power bench checks its
+       valid pulses, codes and ready.
+     - make logic (mapped_equal.log), power (benches/logic_codes.py)
+   * - C12
+     - make run ran the whole dc_transfer, 23 to 50 minutes with nothing
+       printed.
+     - unusable main command
+     - make run simulates 24 samples at +100 mV and prints the codes and
+       their mean.
+     - make run
+   * - C13
+     - CI took 79 minutes and about 405 CPU minutes on 8 cores; every deck ran
+       on the Sparse solver and XSPICE lowered trtol to 1.
+     - CI fails on the specified machine
+     - KLU in every transient deck; dc_transfer as two parallel runs from
+       power-down of 16 + 128 samples that also time the wake-up, the separate
+       wakeup bench removed; pdown shortened; xtrtol not adopted, because the
+       comparison of mean codes at four corners was not run.
+     - ci_duration (pending), README, Simulation cost
+   * - C14
+     - Documents disagreed with the project (wake-up window, Gm bench output
+       level, the kit-cell logic's cost).
+     - misleading
+     - The Gm benches hold their outputs at the corner's vmid (gm_lin from
+       bias_gen, gm_alone from vdd/2); the documents were rewritten from the
+       runs they name.
+     - README, this table
+   * - C15
+     - signoff/pending had no row for the DAC mismatch correction.
+     - incomplete list
+     - Listed as a part not built (dac_mismatch_correction).
+     - signoff/pending
+   * - D1
+     - The tool notes merge capacitor units with m and mf, but the kit's
+       cap_mim_m3_1 in signoff's models takes mult: mf gave one mismatch draw
+       scaled by N, about 11 times too much for 124 units.
+     - wrong mismatch
+     - Merged units use m = mult = N.
+     - a 30-seed capacitance check, recorded in doc/failures.rst
+   * - D2
+     - A slip inside the common-centroid input pair (one finger's drain on the
+       other half) would leave a broken core unseen.
+     - breaks row (2) on silicon
+     - Planted layout fault gm_core_centroid_drain, which LVS catches.
+     - faults in signoff/gm_core.toml
