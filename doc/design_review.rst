@@ -143,7 +143,7 @@ in signoff/pending.
      - breaks row (7)
      - dac_charge integrates the unit's charge over a whole sample at the
        corner's vmid and prints the off-state leakage; see the Feedback DAC
-       notes in doc/failures.rst for the cause found.
+       notes in Design failures for the cause found.
      - dac_charge at the four corners; function_corners
    * - C5
      - The Gm cell's source nodes and shunt gates were still moving when the
@@ -237,7 +237,7 @@ in signoff/pending.
        scaled by N, about 11 times too much for 124 units.
      - wrong mismatch
      - Merged units use m = mult = N.
-     - a 30-seed capacitance check, recorded in doc/failures.rst
+     - a 30-seed capacitance check, recorded in Design failures, Simulation cost
    * - D2
      - A slip inside the common-centroid input pair (one finger's drain on the
        other half) would leave a broken core unseen.
