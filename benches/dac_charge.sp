@@ -1,18 +1,19 @@
-feedback DAC charge per code step and supply power
+feedback DAC charge per unit over a whole sample, its off-state part, and supply power
 
 * parameters
 .param tclk = 48.828125n
 .param tsample = 781.25n
-.param vmid = 0.9
+.param vmid = {vdd/2}
 
 * supplies
 vdd vdd 0 {vdd}
 vsupply vdd vdddac 0
+vvmid vmid_src 0 {vmid}
 
 * sources
-* up precharge in samples 0 to 2, dn in samples 3 to 5, phases 8 to 13
-vup upsrc 0 pwl(0.0000n 0 390.6250n 0 391.6250n {vdd} 683.5938n {vdd} 684.5938n 0 1171.8750n 0 1172.8750n {vdd} 1464.8438n {vdd} 1465.8438n 0 1953.1250n 0 1954.1250n {vdd} 2246.0938n {vdd} 2247.0938n 0)
-vdn dnsrc 0 pwl(0.0000n 0 2734.3750n 0 2735.3750n {vdd} 3027.3438n {vdd} 3028.3438n 0 3515.6250n 0 3516.6250n {vdd} 3808.5938n {vdd} 3809.5938n 0 4296.8750n 0 4297.8750n {vdd} 4589.8438n {vdd} 4590.8438n 0)
+* all 15 units precharged up in samples 0 and 1 and dn in sample 2, phases 8 to 13
+vup upsrc 0 pwl(0.0000n 0 390.6250n 0 391.6250n {vdd} 683.5938n {vdd} 684.5938n 0 1171.8750n 0 1172.8750n {vdd} 1464.8438n {vdd} 1465.8438n 0)
+vdn dnsrc 0 pwl(0.0000n 0 1953.1250n 0 1954.1250n {vdd} 2246.0938n {vdd} 2247.0938n 0)
 * dump in phases 15 and 0
 vdump dumpsrc 0 pulse(0 {vdd} {15*tclk} 1n 1n {2*tclk - 1n} {tsample})
 rdump dumpsrc dump 1k
@@ -48,44 +49,109 @@ rdn14 dnsrc dn14 1k
 rdn15 dnsrc dn15 1k
 
 * DUT
-xdac outp outn up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dump vdddac 0 dac
+xdac dacp dacn up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dump vdddac 0 dac
 
-* loads
-* the integrating node held at vmid by the bench
-voutp outp 0 {vmid}
-voutn outn 0 {vmid}
+* integrating node
+* the integrator's capacitors, held at the corner's vmid through about 1 kOhm so the node is back within 0.1 mV of vmid before each dump ends
+vmeasp dacp outp 0
+vmeasn dacn outn 0
+xcint1 outp outn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 m=4 mf=4
+xcgndp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcgndn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xrmidp vmid_src outp 0 sky130_fd_pr__res_high_po w=5.73 l=2.85
+xrmidn vmid_src outn 0 sky130_fd_pr__res_high_po w=5.73 l=2.85
 
 .include netlist/dac.spice
 
 * control
+.option klu
 .control
 set num_threads=1
-save i(voutp) i(voutn) i(vsupply) v(vdd)
-tran 0.1n 4.8u 0 0.5n
+save i(vmeasp) i(vmeasn) i(vsupply) v(vdd) v(vmid_src) v(outp) v(outn) v(xdac.xunit1.platep) v(xdac.xunit1.platen)
+tran 0.1n 2445n 0 0.5n
 
-let tclk = 48.828125n
-let tsample = 781.25n
 let vddval = vecmax(v(vdd))
+let vmid_v = vecmax(v(vmid_src))
 
-* dump windows: up state after sample 2, dn state after sample 5
+* whole samples from phase 2: up in sample 1, dn in sample 2
 let qp_up = 1
 let qn_up = 1
 let qp_dn = 1
 let qn_dn = 1
-let iavg = 1
-meas tran qp_up integ i(voutp) from=2.2929u to=2.4026u
-meas tran qn_up integ i(voutn) from=2.2929u to=2.4026u
-meas tran qp_dn integ i(voutp) from=4.6367u to=4.7463u
-meas tran qn_dn integ i(voutn) from=4.6367u to=4.7463u
-meas tran iavg avg i(vsupply) from=781.25n to=4.6875u
+meas tran qp_up integ i(vmeasp) from=878.90625n to=1660.15625n
+meas tran qn_up integ i(vmeasn) from=878.90625n to=1660.15625n
+meas tran qp_dn integ i(vmeasp) from=1660.15625n to=2441.40625n
+meas tran qn_dn integ i(vmeasn) from=1660.15625n to=2441.40625n
 
-let qdiff_up = qp_up - qn_up
-let qdiff_dn = qp_dn - qn_dn
-let q_step_fc = 1e15 * (qdiff_dn - qdiff_up) / 15
+* dump windows inside them, from 2 ns before dump rises to 18 ns after it has fallen
+let qp_up_dump = 1
+let qn_up_dump = 1
+let qp_dn_dump = 1
+let qn_dn_dump = 1
+meas tran qp_up_dump integ i(vmeasp) from=1511.671875n to=1630.15625n
+meas tran qn_up_dump integ i(vmeasn) from=1511.671875n to=1630.15625n
+meas tran qp_dn_dump integ i(vmeasp) from=2292.921875n to=2411.40625n
+meas tran qn_dn_dump integ i(vmeasn) from=2292.921875n to=2411.40625n
+
+* unit 1's plates and the node 1 ns before dump falls
+let platep_error = v(xdac.xunit1.platep) - v(outp)
+let platen_error = v(xdac.xunit1.platen) - v(outn)
+let nodep_error = v(outp) - v(vmid_src)
+let noden_error = v(outn) - v(vmid_src)
+let settle_up_p = 1
+let settle_up_n = 1
+let settle_dn_p = 1
+let settle_dn_n = 1
+meas tran settle_up_p find platep_error at=1610.328125n
+meas tran settle_up_n find platen_error at=1610.328125n
+meas tran settle_dn_p find platep_error at=2391.578125n
+meas tran settle_dn_n find platen_error at=2391.578125n
+let node_up_p = 1
+let node_up_n = 1
+let node_dn_p = 1
+let node_dn_n = 1
+meas tran node_up_p find nodep_error at=1610.328125n
+meas tran node_up_n find noden_error at=1610.328125n
+meas tran node_dn_p find nodep_error at=2391.578125n
+meas tran node_dn_n find noden_error at=2391.578125n
+
+let iavg = 1
+meas tran iavg avg i(vsupply) from=878.90625n to=2441.40625n
+
+* differential charge into the integrating node per unit, positive into outp
+let q_up_fc = 1e15 * (qp_up - qn_up) / 15
+let q_dn_fc = 1e15 * (qp_dn - qn_dn) / 15
+let q_step_fc = q_dn_fc - q_up_fc
 let cu_eff_ff = q_step_fc / (2 * vddval)
+
+let q_step_dump_fc = 1e15 * ((qp_dn_dump - qn_dn_dump) - (qp_up_dump - qn_up_dump)) / 15
+let cu_eff_dump_ff = q_step_dump_fc / (2 * vddval)
+
+* charge while the dump switches are off, against one code step
+let q_step_off_fc = q_step_fc - q_step_dump_fc
+let leak_pct = 100 * q_step_off_fc / q_step_fc
+
+* plate charge left at the end of the dump, worst side, against one code step
+let settle = vector(4)
+let settle[0] = abs(settle_up_p)
+let settle[1] = abs(settle_up_n)
+let settle[2] = abs(settle_dn_p)
+let settle[3] = abs(settle_dn_n)
+let dump_error_pct = 100 * vecmax(settle) / vddval
+
+* worst distance of the node from vmid at the end of the dump
+let node = vector(4)
+let node[0] = abs(node_up_p)
+let node[1] = abs(node_up_n)
+let node[2] = abs(node_dn_p)
+let node[3] = abs(node_dn_n)
+let node_offset_mv = 1e3 * vecmax(node)
+
 let dac_uw = 1e6 * iavg * vddval
-print qdiff_up qdiff_dn
-print q_step_fc cu_eff_ff dac_uw
+print vmid_v
+print q_up_fc q_dn_fc q_step_fc cu_eff_ff
+print q_step_dump_fc cu_eff_dump_ff q_step_off_fc leak_pct dump_error_pct node_offset_mv
+print dac_uw
 .endc
 
 .end
