@@ -61,37 +61,54 @@ xcgndn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xrmidp vmid_src outp 0 sky130_fd_pr__res_high_po w=5.73 l=2.85
 xrmidn vmid_src outn 0 sky130_fd_pr__res_high_po w=5.73 l=2.85
 
+* charge meters, 1 V per pC, released before the first window
+* the simulator integrates the current itself here, because meas integ over the current's own time points moved the unit charge by up to 1.5% with the time step
+fchargep 0 chargep vmeasp 1
+fchargen 0 chargen vmeasn 1
+fchargesupply 0 chargesupply vsupply 1
+cchargep chargep 0 1p
+cchargen chargen 0 1p
+cchargesupply chargesupply 0 1p
+schargep chargep 0 hold 0 swhold
+schargen chargen 0 hold 0 swhold
+schargesupply chargesupply 0 hold 0 swhold
+vhold hold 0 pwl(0 1 850n 1 851n 0)
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
+
 .include netlist/dac.spice
 
 * control
 .option klu
 .control
 set num_threads=1
-save i(vmeasp) i(vmeasn) i(vsupply) v(vdd) v(vmid_src) v(outp) v(outn) v(xdac.xunit1.platep) v(xdac.xunit1.platen)
-tran 0.1n 2445n 0 0.5n
+save v(chargep) v(chargen) v(chargesupply) v(vdd) v(vmid_src) v(outp) v(outn) v(xdac.xunit1.platep) v(xdac.xunit1.platen)
+tran 0.1n 2445n 0 1n
 
+let tsample = 781.25n
 let vddval = vecmax(v(vdd))
 let vmid_v = vecmax(v(vmid_src))
+let charge = v(chargep) - v(chargen)
 
-* whole samples from phase 2: up in sample 1, dn in sample 2
-let qp_up = 1
-let qn_up = 1
-let qp_dn = 1
-let qn_dn = 1
-meas tran qp_up integ i(vmeasp) from=878.90625n to=1660.15625n
-meas tran qn_up integ i(vmeasn) from=878.90625n to=1660.15625n
-meas tran qp_dn integ i(vmeasp) from=1660.15625n to=2441.40625n
-meas tran qn_dn integ i(vmeasn) from=1660.15625n to=2441.40625n
-
-* dump windows inside them, from 2 ns before dump rises to 18 ns after it has fallen
-let qp_up_dump = 1
-let qn_up_dump = 1
-let qp_dn_dump = 1
-let qn_dn_dump = 1
-meas tran qp_up_dump integ i(vmeasp) from=1511.671875n to=1630.15625n
-meas tran qn_up_dump integ i(vmeasn) from=1511.671875n to=1630.15625n
-meas tran qp_dn_dump integ i(vmeasp) from=2292.921875n to=2411.40625n
-meas tran qn_dn_dump integ i(vmeasn) from=2292.921875n to=2411.40625n
+* charge meter readings
+* t0 to t2 start phase 2 of samples 1 to 3, d1 and d2 are 2 ns before each dump rises, e1 and e2 18 ns after each has fallen
+let q_t0 = 1
+let q_d1 = 1
+let q_e1 = 1
+let q_t1 = 1
+let q_d2 = 1
+let q_e2 = 1
+let q_t2 = 1
+let supply_t0 = 1
+let supply_t2 = 1
+meas tran q_t0 find charge at=878.90625n
+meas tran q_d1 find charge at=1511.671875n
+meas tran q_e1 find charge at=1630.15625n
+meas tran q_t1 find charge at=1660.15625n
+meas tran q_d2 find charge at=2292.921875n
+meas tran q_e2 find charge at=2411.40625n
+meas tran q_t2 find charge at=2441.40625n
+meas tran supply_t0 find v(chargesupply) at=878.90625n
+meas tran supply_t2 find v(chargesupply) at=2441.40625n
 
 * unit 1's plates and the node 1 ns before dump falls
 let platep_error = v(xdac.xunit1.platep) - v(outp)
@@ -115,16 +132,14 @@ meas tran node_up_n find noden_error at=1610.328125n
 meas tran node_dn_p find nodep_error at=2391.578125n
 meas tran node_dn_n find noden_error at=2391.578125n
 
-let iavg = 1
-meas tran iavg avg i(vsupply) from=878.90625n to=2441.40625n
-
-* differential charge into the integrating node per unit, positive into outp
-let q_up_fc = 1e15 * (qp_up - qn_up) / 15
-let q_dn_fc = 1e15 * (qp_dn - qn_dn) / 15
+* differential charge into the integrating node per unit over a whole sample, positive into outp
+let q_up_fc = 1e3 * (q_t1 - q_t0) / 15
+let q_dn_fc = 1e3 * (q_t2 - q_t1) / 15
 let q_step_fc = q_dn_fc - q_up_fc
 let cu_eff_ff = q_step_fc / (2 * vddval)
 
-let q_step_dump_fc = 1e15 * ((qp_dn_dump - qn_dn_dump) - (qp_up_dump - qn_up_dump)) / 15
+* the same in the dump windows alone
+let q_step_dump_fc = 1e3 * ((q_e2 - q_d2) - (q_e1 - q_d1)) / 15
 let cu_eff_dump_ff = q_step_dump_fc / (2 * vddval)
 
 * charge while the dump switches are off, against one code step
@@ -147,7 +162,7 @@ let node[2] = abs(node_dn_p)
 let node[3] = abs(node_dn_n)
 let node_offset_mv = 1e3 * vecmax(node)
 
-let dac_uw = 1e6 * iavg * vddval
+let dac_uw = 1e6 * 1e-12 * (supply_t2 - supply_t0) / (2 * tsample) * vddval
 print vmid_v
 print q_up_fc q_dn_fc q_step_fc cu_eff_ff
 print q_step_dump_fc cu_eff_dump_ff q_step_off_fc leak_pct dump_error_pct node_offset_mv
