@@ -52,7 +52,7 @@ rdn15 dnsrc dn15 1k
 xdac dacp dacn up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 dump vdddac 0 dac
 
 * integrating node
-* the integrator's capacitors, held at the corner's vmid through about 1 kOhm so the node is back within 0.1 mV of vmid before each dump ends
+* the integrator's capacitors, held at the corner's vmid through about 230 Ohm so the node is back within 0.1 mV of vmid before each dump ends
 vmeasp dacp outp 0
 vmeasn dacn outn 0
 xcint1 outp outn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 m=4 mf=4
