@@ -33,10 +33,53 @@ Feedback DAC
 
 Unit charge low
    A 6.5 um square MIM gave C_u,eff = 91.7 fF with the switches' junctions
-   and the wire estimate. A 6.8 um square gives 99.86 fF at tt.
+   and the wire estimate. A 6.8 um square gave 99.86 fF at tt in the dump
+   window, and the 6.79 um square of the unit now drawn gives 100.21 fF at tt
+   over a whole sample.
+
+Span low at ff_hot from dump-gate leakage
+   The span was 43.4% FS at ff_hot against 56% from the scaling. The
+   low-Vt PMOS dump gates leaked 215 nA each (0.99 V across them) while their
+   plate held vdd in periods 8 to 14, about 73 fC a unit, 29% of a code step,
+   so C_u,eff over a whole sample was 117.7 fF against 84.0 fF in the dump
+   window. The dump-window bench could not see it, and the first reading
+   blamed the integrator. The PMOS dump gates are now regular-Vt (1 pA off),
+   and dac_charge counts whole samples. The whole circuit reads 56.25% FS at
+   ff_hot; the other corners moved by 0.1% FS or less. T-switches were
+   considered and not used: four more devices a unit, a vmid port, twice the
+   series resistance, and a plate left at vdd in period 14 would still drain
+   charge into vmid.
+
+Incomplete dump at ss_cold
+   With a regular-Vt PMOS and the 0.42 um low-Vt NMOS, the plate stopped
+   38.7 mV above the integrating node at ss_cold (2.4% of a code step), since
+   at 1.62 V and -20 C the PMOS is cut off near vmid. The NMOS is now 1.0 um
+   wide, which leaves 3e-6% of a step.
+
+Unit charge from meas integ
+   Integrating the unit's branch current with meas integ moved its charge by
+   up to 1.5% with the time step (170.0 against 172.5 fC). dac_charge now
+   mirrors the current into a 1 pF meter that the simulator integrates, which
+   holds within 0.06% from a 0.1 to a 1 ns step.
 
 Gm-C front end
 --------------
+
+Gm cell not settled at the integrators' release
+   After power-down the Gm cell's source node was 57% off its final value
+   when the integrators were released after 8 samples (wake_gm at tt, 61% in
+   the whole circuit), and the cascode gate vcn took about 12 us to settle.
+   The resistor-set levels (vcn, vbc, vpc and the shunt gates) step down when
+   the boost ends, and the shunt gate is pulled down only by the input
+   device's 1 uA, so sp collapses and rings. Leaving ib_gm out of the boost
+   was worse (80 to 93% at release), a boost of 1.5 times was worse, and a
+   1.5 uA pull-up with a 2.5 uA sink on the auxiliary amplifier settled it
+   but raised the front end's noise at ss_hot from 22.3 to 26.9 uVrms. Kept:
+   eight units on the vbp reference, the vcn reference at four times its
+   current, ib_gm at three times its current during the boost, and the
+   integrators released after 12 samples. wake_gm then reads 0.14 to 1.65%
+   at release over the four corners (ss_cold settles 0.1 us before release);
+   the whole circuit at tt and ss_cold still reads more (see README, Results).
 
 Common-mode offset of 30 to 50 mV
    The cmfb mirror units had different widths, which fall in different model
