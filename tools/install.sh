@@ -12,7 +12,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 python3 -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
 
-for tool in ngspice verilator yosys iverilog vvp signoff; do
+for tool in ngspice verilator yosys iverilog vvp magic signoff; do
   command -v "$tool" > /dev/null || { echo "$tool is not on PATH" >&2; exit 1; }
 done
 test -f /usr/local/share/ngspice/scripts/vlnggen || { echo "ngspice has no vlnggen script" >&2; exit 1; }
