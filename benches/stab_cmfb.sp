@@ -58,21 +58,10 @@ let tv = -ac1.v(xdut.xcmfb.vload) / ac1.v(xdut.xcmfb.vgate)
 let il = -ac2.i(vinj)
 let ti = (1 - il) / il
 let t = (tv * ti - 1) / (tv + ti + 2)
-let tmag = abs(t)
 let tdb = db(t)
-let tph = 180 / pi * cph(t)
-let fu = 0
-let phu = 0
 meas ac a0_db find tdb at=100
-meas ac fu when tmag=1 fall=1
-meas ac phu find tph when tmag=1 fall=1
-if fu = 0
-  let pm_deg = 0
-else
-  let pm_deg = 180 + phu
-end
-let fu_mhz = fu / 1e6
-print a0_db fu_mhz pm_deg
+print a0_db
+wrdata loop_gain.txt t
 .endc
 
 .end

@@ -74,30 +74,10 @@ let tv_n = -ac3.v(xdut.xgm.xn) / ac3.v(xdut.xgm.gn)
 let il_n = -ac4.i(vinjn)
 let ti_n = (1 - il_n) / il_n
 let t_n = (tv_n * ti_n - 1) / (tv_n + ti_n + 2)
-let mag_p = abs(t_p)
-let mag_n = abs(t_n)
-let ph_p = 180 / pi * cph(t_p)
-let ph_n = 180 / pi * cph(t_n)
 let db_p = db(t_p)
-let db_n = db(t_n)
-let fu_p = 0
-let fu_n = 0
-let phu_p = 0
-let phu_n = 0
 meas ac a0_db find db_p at=1k
-meas ac fu_p when mag_p=1 fall=1
-meas ac phu_p find ph_p when mag_p=1 fall=1
-meas ac fu_n when mag_n=1 fall=1
-meas ac phu_n find ph_n when mag_n=1 fall=1
-let pm_p = 180 + phu_p
-let pm_n = 180 + phu_n
-if fu_p = 0 | fu_n = 0
-  let pm_deg = 0
-else
-  let pm_deg = min(pm_p, pm_n)
-end
-let fu_mhz = min(fu_p, fu_n) / 1e6
-print a0_db fu_mhz pm_p pm_n pm_deg
+print a0_db
+wrdata loop_gain.txt t_p t_n
 .endc
 
 .end
