@@ -162,7 +162,7 @@ in signoff/pending.
      - The noise bench prints the front end's .noise, the DAC's charge noise
        from .noise of one unit in its precharge and dump states, the sampling
        kT/C, and their root sum, which the row judges. The front end was
-       resized toward 22 uVrms at ss_hot and reached 22.62 (9.5% margin).
+       resized toward 22 uVrms at ss_hot and reached 22.63 (9.5% margin).
      - noise at the four corners
    * - C7
      - The stability benches printed 180 degrees plus the phase at unity gain

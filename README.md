@@ -11,30 +11,40 @@ Eupnix is the recording channel of a duty-cycled sensor hub on SKY130: a second-
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet), at the typical corner unless a column says otherwise, from the run named under the table. The model's rows are not built yet.
+Every row of the specification at the typical corner and at its worst corner. gm_core is simulated from its extracted layout in every bench that contains it, and every kit cell (switch drivers and the mapped logic) from the kit's extracted layout; the other blocks are schematics with junction areas and estimated wire loads. The model's rows are not built yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| (main function) function_typical | 35 to 90 % FS | 47.46 | | met |
-| (main function) function_corners | 35 to 90 % FS | 47.46 | 39.45 (ss_hot) | met |
-| (1) noise, 10 Hz to 10 kHz, estimate from .noise | at most 25 uVrms | 20.84 | 24.23 (ss_hot) | met |
-| (2) gm_linearity | at most 0.1 % | 0.0019 | 0.029 (ff_hot) | met |
-| (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.050 | met |
+| function_typical | 35 to 90 % FS | 47.61 | | met |
+| function_corners | 35 to 90 % FS | 47.61 | 39.60 (ss_hot) | met |
+| (1) noise, 10 Hz to 10 kHz, estimate | at most 25 uVrms | 19.26 | 22.63 (ss_hot) | met |
+| (2) gm_linearity | at most 0.1 % | 0.0036 | 0.058 (ff_hot) | met |
+| (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.024 | met |
+| (2) gm_linearity_core, gm_core alone | at most 0.1 % | 0.0041 | 0.067 (ss_cold) | met |
 | (3) sndr, on the model | at least 66 dB | | | not built |
-| (4) wakeup | at most 25 us | 18.39 | 18.39 (tt, ss_cold, ff_hot) | met |
-| (5) pd_current, clock running | at most 2 uA | 0.145 | 0.341 (ff_hot) | met |
-| (6) active_power | at most 110 uW | 66.66 | | met |
+| (4) wakeup | at most 25 us | 21.52 | 22.30 (ss_cold, ff_hot) | met |
+| (5) pd_current, clock running | at most 2 uA | 0.321 | 0.495 (ff_hot) | met |
+| (6) active_power | at most 110 uW | 86.59 | | met |
 | (7) model_agreement | at most 0.3 % FS | | | not built |
-| gm_loop_stability | at least 45 deg | 57.1 | 56.3 (ss_cold) | met |
-| cmfb_stability | at least 45 deg | 58.3 | 52.5 (ff_hot) | met |
-| ota_stability | at least 45 deg | 92.8 | 92.6 | met |
-| bias_startup | at most 5 us | 3.80 | 4.02 (ss_hot) | met |
+| gm_loop_stability | at least 45 deg | 61.5 | 59.9 (ff_hot) | met |
+| cmfb_stability | at least 45 deg | 54.4 | 48.9 (ff_hot) | met |
+| ota_stability | at least 45 deg | 91.4 | 90.0 (ff_hot) | met |
+| ota_cm_stability (project row) | at least 45 deg | 108.6 | 82.8 (ff_hot) | met |
+| gm_wake_settling (project row) | at most 2 % | 0.42 | 1.65 (ss_cold) | met |
+| bias_startup | at most 5 us | 3.86 | 4.12 (ss_hot) | met |
 | logic_bench, logic_reset, flow rows | | | | not built |
-| pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0026 | 0.0125 (ff_hot at 27 C) | met |
+| pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0027 | 0.0128 (ff_hot at 27 C) | met |
 | dynamic_range, on the model (stretch) | at least 78 dB | | | not built |
 
-Runs: `signoff sim signoff/eupnix.toml BENCH --corner CORNER` for each bench and corner on 2026-12-19, and `signoff run signoff/eupnix.toml` in CI's fresh clone of the same netlists, which gave the same figures (the span at tt, 47.46% FS, is from that run); gm_linearity_mismatch is `signoff sim ... gm_lin --corner tt --samples 8`. Block figures from `signoff sim` of the dac_charge and residue benches, which no row judges: C_u,eff 99.86 fF at tt (83.4 to 113.7 fF over the corners, the MIM spread), quantizer residue gain 0.993 at tt (0.934 at ss_cold). The span is 41.8% FS at ss_cold, 39.5% at ss_hot and 43.4% at ff_hot; ff_hot falls below tt, against the 56% that the plan's scaling predicts, which points at the integrator leaking at 85 C (not yet confirmed). The quantizer's residue integrator has no common-mode loop yet, so its noise shaping is weaker at ss_cold than planned (doc/failures.rst).
+Runs: `signoff run signoff/eupnix.toml` on 2026-12-20 in the working tree at commit 030f749 (48.6 minutes and 368 CPU minutes on 8 cores; the verdict was SIGNOFF OPEN, every failing item in signoff/pending), for every row but the two below. After that run the stab_gm and stab_cmfb benches were moved to the shared margin script and rerun alone (`signoff sim signoff/eupnix.toml stab_gm --corner C`, and likewise stab_cmfb, at each corner), giving the same margins within 0.02 degrees. gm_linearity_core is from `signoff run signoff/gm_core.toml` (SIGNOFF PASS) on the same day. The span is 41.70% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is taken over the four samples after the integrators are released (samples 12 to 15).
 
+The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
+
+Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.999 at tt (0.982 to 1.004 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. In the whole circuit the shunt gates also ripple by up to 0.2 V within each sample until about sample 14 at tt and are quiet (0.2 mV) from sample 16, so the disturbance is tied to the switching around the cell while the loop is starting; its cause is not found yet and it stands in signoff/pending. The wake-up row holds with 2.7 us to spare.
+
+The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 100 fF DAC unit draws about 0.07% and a 2.9 fF CDAC unit about 0.41%. The model will take these from the fixed-seed runs.
+
+Crossed corners, outside CI: `make crossed` runs each block's shortest bench where process, supply, temperature and the passives pull apart (slow and cold at 1.98 V, fast and hot at 1.62 V, fast with resistors and capacitors high, slow with them low), and keeps its table in corners/crossed_results.md. On 2026-12-20 every row held at all four (SIGNOFF PASS, 16 CPU minutes). The closest were gm_linearity at 0.073% and noise at 22.55 uVrms, both at ff_hot_rc_high, and cmfb_stability at 48.2 degrees at ff_hot_lv; C_u,eff spans 87.2 to 114.3 fF there.
 
 ## Ports
 
@@ -50,40 +60,50 @@ Runs: `signoff sim signoff/eupnix.toml BENCH --corner CORNER` for each bench and
 
 pd must be held high while vdd rises and until vdd is within its range. There is no power-on clear, so a supply ramp with pd low leaves the registers, ready among them, in an unknown state.
 
-After pd falls the bias generator runs boosted for 4 samples, the integrators are held in reset for 8 samples, and ready rises after 32.
+After pd falls the bias generator runs boosted for 4 samples (the Gm cell's bias at three times its current), the integrators are held in reset for 12 samples, and ready rises after 32.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| gm_core | netlist/gm_core.spice | per half a pfet_01v8_lvt input device held at constant current by a folded-cascode auxiliary amplifier and an NMOS shunt; R_S between the source nodes; a cascoded, degenerated mirror into the integrating node |
+| gm_core | netlist/gm_core.spice, layout/gm_core.tcl | per half a pfet_01v8_lvt input device held at constant current by a folded-cascode auxiliary amplifier and an NMOS shunt; R_S between the source nodes; a cascoded, degenerated mirror into the integrating node; drawn in Magic |
+| gm_bias | netlist/gm_bias.spice | the Gm cell's bias levels (vbp, vpc, vbc, vcn) from ib_gm, and its power-down drive |
 | cmfb | netlist/cmfb.spice | degenerated PMOS cascode loads, common mode sensed by a differential-difference pair |
-| integrator | netlist/integrator.spice | gm_core, cmfb, C_INT and its reset switch |
+| integrator | netlist/integrator.spice | gm_bias, gm_core, cmfb, C_INT and its reset switch |
 | dac_unit, dac | netlist/dac_unit.spice, netlist/dac.spice | 15 thermometer units of C_u,eff = 100 fF a side, precharged to vdd or vss and dumped into the integrating node |
-| sar_cdac, comparator, residue_ota, nssar | netlist/*.spice | binary CDAC with an attenuating capacitor, StrongARM with a second pair for the integrated residue, inverter-based residue integrator |
+| sar_cdac, comparator, residue_ota, nssar | netlist/*.spice | binary CDAC with an attenuating capacitor, StrongARM with a second pair for the integrated residue, inverter-based residue integrator between current-fed rails with its own common-mode loop |
 | bias_gen | netlist/bias_gen.spice | beta multiplier on res_high_po with start-up, mirrors, vmid divider, wake-up boost, pd clamps |
 | eupnix | netlist/eupnix.spice | the analog blocks, with the logic's signals as ports |
 | eupnix_ctrl | rtl/eupnix_ctrl.sv | phases, SAR, thermometer code, sample counter, clock gates |
 
+## Layout
+
+gm_core is placed by layout/gm_core.tcl from the kit's device generators in Magic: the input pair as a common centroid (A B B A B A A B between dummies), R_S as ten interdigitated stripes with dummies, the shunt and mirror devices mirrored about the centre line, every device in its own guard ring, and one metal3 track per net joined by metal2 spines. `make layout` writes build/layout/gm_core.gds in a few seconds; `signoff run signoff/gm_core.toml` checks its DRC (KLayout and Magic), LVS and the extracted core's Gm flatness, and plants one fault in the centroid (one finger's drain on the other half), which LVS catches. The core is 92,862 um^2.
+
+![gm_core layout](doc/gm_core_layout.png)
+
+The plot is made by layout/plot.py from the GDS of `make layout`.
+
 ## Logic in simulation
 
-The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer and wakeup run the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
+The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that the mapped logic gives one valid a sample, codes that move and ready low. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool the project needs on the machine; it is not part of this repository. `signoff run signoff/eupnix.toml` judges every row of the specification, and `signoff run signoff/gm_core.toml` the drawn Gm core alone. Only a run whose last line is SIGNOFF PASS is signed off. Every open item, with its reason, is in signoff/pending, which CI prints first.
+The project is judged by `signoff`, a tool the project needs on the machine; it is not part of this repository. `signoff run signoff/eupnix.toml` judges every row of the specification, and `signoff run signoff/gm_core.toml` the drawn Gm core alone. Only a run whose last line is SIGNOFF PASS is signed off. Every open item, with its reason, is in signoff/pending, which CI prints first. The stability benches leave their loop gain in loop_gain.txt, and benches/stability.py takes the worst phase margin over every unity crossing, printing 0 for a loop whose low-frequency phase shows positive feedback.
 
 ## Use
 
 On a fresh machine of this project's kind, from the repository root:
 
-    bash tools/install.sh && make run      # the modulator at tt, printing its codes
-    bash tools/install.sh && make check    # logic build, unit tests, signoff on both configurations
+    bash tools/install.sh && make run      # 24 samples at +100 mV and tt, printing the codes and their mean
+    bash tools/install.sh && make check    # logic build, layout, unit tests, signoff on both configurations
+    make crossed                           # block benches at the crossed corners, outside CI
 
-`make check` is the command that CI runs (.ci/run).
+`make run` takes about 6 CPU minutes (and as long in wall time). `make check` is the command that CI runs (.ci/run).
 
 ## Simulation cost
 
-One sample (781.25 ns) of the whole circuit with the logic in d_cosim costs 18.8 CPU seconds at tt (the dc_transfer bench's own cpu_s_per_sample, beside eleven other simulations) and about 20 s with all eight cores busy, against the 2 to 8 s the plan expected; a two-sample profile puts it near 9 s on an idle core. The feedback DAC (244 transistors with its drivers) and the quantizer (the comparator's regeneration roughly doubles the Newton iterations) each cost about as much as the rest together. The logic on kit cells adds about 180 s a sample (the power bench, 12 samples in 36 CPU minutes).
+One sample (781.25 ns) of the whole circuit with the logic in d_cosim costs 14.8 to 15.3 CPU seconds with the KLU solver (dc_transfer's cpu_s_per_sample at the four corners in the run named under Results, eight ngspice runs side by side on 8 cores), against 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, cut a 13-sample profile at tt from 14.6 to 9.8 s a sample, but it changes the code-by-code trajectory, and the comparison of mean codes with and without it at four corners and both inputs, which decides its use, was not run; the decks keep ngspice's default. The logic on kit cells (pdown, power) costs about 55 s a sample with its layout extracted, and pdown runs two samples with the clock and two after it stops (233 CPU s a run at tt).
 
-The records were cut to keep a CI run within its limit: dc_transfer runs 16 + 64 + 8 + 64 samples, wakeup 48 + 32 and power 8 + 4, and the global reltol of 1e-4, which doubled the cost, was dropped. Projected for one CI run: dc_transfer 4 x 153 samples, wakeup 4 x 81, pdown 8 runs (four corners, and 27 C for the stretch row), power at tt, the block benches and the planted fault, about 450 CPU minutes, or 56 minutes on 8 cores with the dc_transfer runs (about 50 minutes each) on the critical path. The CI run in a fresh clone with an empty HOME took 79 minutes (4734 s) on this 8-core machine on 2026-12-19. This is over the 30 minutes that CI aims at, and stands in signoff/pending.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release. Its 8 runs of 145 samples come to about 290 CPU minutes, and the whole signoff run of eupnix to 368 CPU minutes and 48.6 minutes on this 8-core machine, where each dc_transfer run (about 37 minutes) sets the wall time. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes; this is not met, and stands in signoff/pending with the measured CI run. .ci/run prints its wall and CPU time.
