@@ -20,7 +20,7 @@ Every row of the specification at the typical corner and at its worst corner. gm
 | (1) noise, 10 Hz to 10 kHz, estimate | at most 25 uVrms | 19.26 | 22.63 (ss_hot) | met |
 | (2) gm_linearity | at most 0.1 % | 0.0036 | 0.058 (ff_hot) | met |
 | (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.024 | met |
-| (2) gm_linearity_core, gm_core alone | at most 0.1 % | 0.0041 | 0.067 (ss_cold) | met |
+| (2) gm_linearity_core, gm_core alone | at most 0.1 % | 0.0038 | 0.067 (ss_cold) | met |
 | (3) sndr, on the model | at least 66 dB | | | not built |
 | (4) wakeup | at most 25 us | 21.52 | 22.30 (ss_cold, ff_hot) | met |
 | (5) pd_current, clock running | at most 2 uA | 0.321 | 0.495 (ff_hot) | met |
@@ -36,7 +36,7 @@ Every row of the specification at the typical corner and at its worst corner. gm
 | pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0027 | 0.0128 (ff_hot at 27 C) | met |
 | dynamic_range, on the model (stretch) | at least 78 dB | | | not built |
 
-Runs: `signoff run signoff/eupnix.toml` on 2026-12-20 in the working tree at commit 030f749 (48.6 minutes and 368 CPU minutes on 8 cores; the verdict was SIGNOFF OPEN, every failing item in signoff/pending), for every row but the two below. After that run the stab_gm and stab_cmfb benches were moved to the shared margin script and rerun alone (`signoff sim signoff/eupnix.toml stab_gm --corner C`, and likewise stab_cmfb, at each corner), giving the same margins within 0.02 degrees. gm_linearity_core is from `signoff run signoff/gm_core.toml` (SIGNOFF PASS) on the same day. The span is 41.70% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is taken over the four samples after the integrators are released (samples 12 to 15).
+Runs: `signoff run signoff/eupnix.toml` on 2026-12-20 in the working tree at commit 030f749 (48.6 minutes and 368 CPU minutes on 8 cores; the verdict was SIGNOFF OPEN, every failing item in signoff/pending), for every row but the two below. After that run the stab_gm and stab_cmfb benches were moved to the shared margin script and rerun alone (`signoff sim signoff/eupnix.toml stab_gm --corner C`, and likewise stab_cmfb, at each corner), giving the same margins within 0.02 degrees. gm_linearity_core is from `signoff run signoff/gm_core.toml` (SIGNOFF PASS). The CI run of commit 50cb96a in a fresh clone with an empty HOME (`bash .ci/run`, exit 0) repeated every figure of this table exactly. The span is 41.70% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is taken over the four samples after the integrators are released (samples 12 to 15).
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
@@ -106,4 +106,4 @@ On a fresh machine of this project's kind, from the repository root:
 
 One sample (781.25 ns) of the whole circuit with the logic in d_cosim costs 14.8 to 15.3 CPU seconds with the KLU solver (dc_transfer's cpu_s_per_sample at the four corners in the run named under Results, eight ngspice runs side by side on 8 cores), against 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, cut a 13-sample profile at tt from 14.6 to 9.8 s a sample, but it changes the code-by-code trajectory, and the comparison of mean codes with and without it at four corners and both inputs, which decides its use, was not run; the decks keep ngspice's default. The logic on kit cells (pdown, power) costs about 55 s a sample with its layout extracted, and pdown runs two samples with the clock and two after it stops (233 CPU s a run at tt).
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release. Its 8 runs of 145 samples come to about 290 CPU minutes, and the whole signoff run of eupnix to 368 CPU minutes and 48.6 minutes on this 8-core machine, where each dc_transfer run (about 37 minutes) sets the wall time. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes; this is not met, and stands in signoff/pending with the measured CI run. .ci/run prints its wall and CPU time.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release. Its 8 runs of 145 samples come to about 290 CPU minutes, and the whole signoff run of eupnix to 368 CPU minutes and 48.6 minutes on this 8-core machine, where each dc_transfer run (about 37 minutes) sets the wall time. The CI run in a fresh clone with an empty HOME on 2026-12-20 took 58.2 minutes (3491 s) and 418 CPU minutes on this 8-core machine, with 16.4 to 17.0 CPU seconds a whole-circuit sample under that load; .ci/run prints both times. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and both stand in signoff/pending.
