@@ -4,7 +4,6 @@ import argparse
 import os
 import sys
 
-import numpy as np
 
 import deck
 import measure

@@ -230,7 +230,7 @@ Logic on kit cells too slow to simulate
    ngspice on the Sparse solver, and the whole circuit with the logic in
    d_cosim about 9 to 17 s a sample, against 2 to 8 s in the plan. The global
    reltol of 1e-4, which doubled the cost, was dropped, every transient deck
-   now sets KLU, and pdown runs two samples with the clock and one after it
+   now sets KLU, and pdown runs two samples with the clock and two after it
    stops (233 CPU s a run at tt, against 432 s for four and four, with
    ipd_ua 0.3206 against 0.3204).
 
