@@ -153,7 +153,9 @@ in signoff/pending.
      - Faster vbp and vcn references in gm_bias, ib_gm at three times its
        current during the boost, the integrators released after 12 samples.
        The block bench settles within 2% before release at every corner; the
-       whole circuit does not yet (see signoff/pending).
+       whole circuit does not: the shunt gates slew down for about 4 us after
+       the boost and the cell is in a second excursion at release (Design
+       failures, Gm-C front end; six attempts; signoff/pending).
      - gm_wake_settling (wake_gm); dc_transfer prints release_error_pct
    * - C6
      - Row (1)'s estimate left out the DAC's sampled noise and the quantizer's
@@ -215,8 +217,10 @@ in signoff/pending.
      - CI fails on the specified machine
      - KLU in every transient deck; dc_transfer as two parallel runs from
        power-down of 16 + 128 samples that also time the wake-up, the separate
-       wakeup bench removed; pdown shortened; xtrtol not adopted, because the
-       comparison of mean codes at four corners was not run.
+       wakeup bench removed; pdown shortened. xtrtol = 7 was compared at four
+       corners and both inputs: 1.31 to 1.43 times faster, but mean codes
+       moved by up to 0.023 code and wake_us read 85.6 us at ff_hot, so it is
+       not adopted (Design failures, Simulation cost).
      - ci_duration (pending), README, Simulation cost
    * - C14
      - Documents disagreed with the project (wake-up window, Gm bench output
@@ -244,3 +248,11 @@ in signoff/pending.
      - breaks row (2) on silicon
      - Planted layout fault gm_core_centroid_drain, which LVS catches.
      - faults in signoff/gm_core.toml
+   * - D3
+     - With xtrtol = 7, the -200 mV run of dc_transfer at ff_hot fell into a
+       burst of codes 1 to 6 around sample 90, which the default step does
+       not show; the input there sits at code 3 of 15.
+     - possible limit cycle near the input range's end
+     - Not decided on transistors; xtrtol is not adopted. The model is to be
+       run at that input and corner.
+     - model (signoff/pending); Design failures, Simulation cost

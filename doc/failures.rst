@@ -81,6 +81,42 @@ Gm cell not settled at the integrators' release
    at release over the four corners (ss_cold settles 0.1 us before release);
    the whole circuit at tt and ss_cold still reads more (see README, Results).
 
+Gm cell in a second excursion at release in the whole circuit
+   dc_transfer reads the Gm cell's nodes 11.4% (tt) to 22.9% (ss_cold) off
+   their running values at release. A 22-sample run of the whole circuit at
+   tt and +200 mV (the dc_transfer deck with more nodes saved, kit cells as
+   schematics, gm_core extracted) and the same nodes in wake_gm at tt show
+   the cause. The shunt gates carry about 13 pF (the shunt device and its
+   copy, 800 um^2 each) and, once the boost ends at 3.2 us, fall from 1.3 V
+   at about 0.2 V/us, driven by the auxiliary amplifier's sink less its
+   pull-up. Until they arrive, the output copies sink more than the cmfb
+   loads can source, and the integrating node's common mode falls to 0.27 V
+   (0.22 V in wake_gm). In the whole circuit that node recovers from 6.4 to
+   7.0 us, its first step at a quantizer sampling phase, about 1.5 us earlier
+   than in wake_gm, and overshoots to 1.18 V. The shunt gate on the +200 mV
+   side, which has 0.12 V further to fall than at wake_gm's zero input,
+   undershoots its running level by 0.16 V at 7.6 us. Its source node then overshoots,
+   the input device's drain leaves regulation (1.15 V against 0.30 V) from
+   7.8 to 9.5 us, and the gate climbs back on the 0.5 uA pull-up, so the cell
+   is in this second excursion at release (9.48 us). Attempt five held vmid
+   on its boost divider until release (vmid then 0.897 V at release against
+   0.834 V): the excursion was the same within 3 mV, so vmid is not the
+   cause. Attempt six, in a scratch copy of wake_gm at +/-200 mV and tt,
+   switched three, four or five of the eight vbp reference units off during
+   the boost, so that the current sources and pull-ups ran at 1.9, 1.5 or
+   1.1 times while the sinks ran at three: the shunt gates still reached 1.26
+   to 1.29 V by the boost's end, and the error at release was 0.58, 0.62 and
+   1.15% against 0.65%. During the boost the input device's drain sits at
+   the folded cascode's gate level (both 1.43 V at 2 us in the whole
+   circuit), so the cascode is off and the gates rise on the pull-up alone,
+   whatever the ratio. What
+   remains is the shunt gates' slewing: a preset of the shunt
+   gates from a replica during the boost, or a clamp that keeps them near
+   their running level, needs new devices and ports in the drawn core; more
+   standing current in the auxiliary amplifier cost 4.6 uVrms of noise at
+   ss_hot (the note above). The wake-up row holds with 2.7 us to spare, and
+   the item stays in signoff/pending (gm_wake_whole_circuit).
+
 Common-mode offset of 30 to 50 mV
    The cmfb mirror units had different widths, which fall in different model
    bins, and their tail drains sat at different voltages. Equal unit devices
@@ -233,6 +269,38 @@ Logic on kit cells too slow to simulate
    now sets KLU, and pdown runs two samples with the clock and two after it
    stops (233 CPU s a run at tt, against 432 s for four and four, with
    ipd_ua 0.3206 against 0.3204).
+
+CI over its CPU budget; looser time-step control rejected
+   The CI run took 418 CPU minutes against 240, about 290 of them in
+   dc_transfer's eight runs of 145 samples. Any XSPICE device makes ngspice
+   lower trtol to 1; ``set xtrtol=7`` in the deck's control block undoes
+   that. dc_transfer was run at each corner with and without it
+   (``signoff sim signoff/eupnix.toml dc_transfer --corner C``, kit cells as
+   schematics, gm_core extracted, 2026-12-20, the circuit of commit
+   bc0c615; sixteen ngspice runs at once on 8 cores). It cut the cost a
+   sample by 1.31 to 1.43 times, but moved a mean code by more than 0.01
+   code, the most that the option was allowed to move it, at three corners,
+   and at ff_hot the -200 mV run fell into a burst of codes 1 to 6 around
+   sample 90 that held the 16-sample average outside its band, so wake_us
+   read 85.6 us against the 25 us limit:
+
+   ======= ============= =============== =========== ==============
+   corner  mean_code_0   mean_code_1     wake_us     CPU s a sample
+   ======= ============= =============== =========== ==============
+   tt      3.7422/3.7500 11.3594/11.3750 21.52/22.30 10.35/7.68
+   ss_cold 4.2188/4.2188 10.8906/10.9141 22.30/22.30 10.56/7.36
+   ss_hot  4.3906/4.3906 10.7266/10.7266 21.52/22.30 10.15/7.43
+   ff_hot  3.0625/3.0781 12.0547/12.0469 22.30/85.58 10.25/7.82
+   ======= ============= =============== =========== ==============
+
+   (default/xtrtol = 7; one code in one of the 128 averaged samples moves a
+   mean by 0.0078.) Whether such a burst belongs to the loop itself, whose
+   mean code there is 3.06 of 15, or to the looser step is not decided; the
+   model is to be run at that point. The decks keep ngspice's default. The spans without it
+   are within 0.01% FS of the last whole signoff run's, where the kit cells
+   ran from their extracted layout. This was the third recorded attempt on
+   the budget, after KLU and after the shorter dc_transfer and pdown;
+   ci_duration stays in signoff/pending.
 
 Merged capacitor units with too much mismatch
    The kit's cap_mim_m3_1 in the models that signoff loads takes mult, not
