@@ -271,8 +271,9 @@ Logic on kit cells too slow to simulate
    ipd_ua 0.3206 against 0.3204).
 
 CI over its CPU budget; looser time-step control rejected
-   The CI run took 418 CPU minutes against 240, about 290 of them in
-   dc_transfer's eight runs of 145 samples. Any XSPICE device makes ngspice
+   A CI run took 418 CPU minutes against 240, about 290 of them in
+   dc_transfer's eight runs of 145 samples (276.5 and 210 on the machine of
+   the later CI run of commit e74f6bf). Any XSPICE device makes ngspice
    lower trtol to 1; ``set xtrtol=7`` in the deck's control block undoes
    that. dc_transfer was run at each corner with and without it
    (``signoff sim signoff/eupnix.toml dc_transfer --corner C``, kit cells as

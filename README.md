@@ -36,7 +36,7 @@ Every row of the specification at the typical corner and at its worst corner. gm
 | pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0027 | 0.0128 (ff_hot at 27 C) | met |
 | dynamic_range, on the model (stretch) | at least 78 dB | | | not built |
 
-Runs: `signoff run signoff/eupnix.toml` on 2026-12-20 in the working tree at commit 030f749 (48.6 minutes and 368 CPU minutes on 8 cores; the verdict was SIGNOFF OPEN, every failing item in signoff/pending), for every row but the two below. After that run the stab_gm and stab_cmfb benches were moved to the shared margin script and rerun alone (`signoff sim signoff/eupnix.toml stab_gm --corner C`, and likewise stab_cmfb, at each corner), giving the same margins within 0.02 degrees. gm_linearity_core is from `signoff run signoff/gm_core.toml` (SIGNOFF PASS). The CI run of commit 50cb96a in a fresh clone with an empty HOME (`bash .ci/run`, exit 0) repeated every figure of this table exactly. The span is 41.70% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is taken over the four samples after the integrators are released (samples 12 to 15).
+Runs: `signoff run signoff/eupnix.toml` on 2026-12-20 in the working tree at commit 030f749 (48.6 minutes and 368 CPU minutes on 8 cores; the verdict was SIGNOFF OPEN, every failing item in signoff/pending), for every row but the two below. After that run the stab_gm and stab_cmfb benches were moved to the shared margin script and rerun alone (`signoff sim signoff/eupnix.toml stab_gm --corner C`, and likewise stab_cmfb, at each corner), giving the same margins within 0.02 degrees. gm_linearity_core is from `signoff run signoff/gm_core.toml` (SIGNOFF PASS). The CI runs of commits 50cb96a and e74f6bf in a fresh clone with an empty HOME (`bash .ci/run`, exit 0) repeated every figure of this table exactly. The span is 41.70% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is taken over the four samples after the integrators are released (samples 12 to 15).
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
@@ -100,10 +100,10 @@ On a fresh machine of this project's kind, from the repository root:
     bash tools/install.sh && make check    # logic build, layout, unit tests, signoff on both configurations
     make crossed                           # block benches at the crossed corners, outside CI
 
-`make run` takes about 6 CPU minutes (and as long in wall time). `make check` is the command that CI runs (.ci/run).
+`make run` took 2.8 CPU minutes (and as long in wall time) on the machine of 2026-12-20's runs, and about 6 on an earlier one. `make check` is the command that CI runs (.ci/run).
 
 ## Simulation cost
 
-One sample (781.25 ns) of the whole circuit with the logic in d_cosim costs 14.8 to 15.3 CPU seconds with the KLU solver (dc_transfer's cpu_s_per_sample at the four corners in the run named under Results, eight ngspice runs side by side on 8 cores), against 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) costs about 55 s a sample with its layout extracted, and pdown runs two samples with the clock and two after it stops (233 CPU s a run at tt).
+One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) costs about 55 s a sample with its layout extracted, and pdown runs two samples with the clock and two after it stops, with a 1 ns step (233 CPU s a run at tt). Rerun from the CI run's decks with the 12.2 ns step of the other decks, pdown took 141 to 152 CPU s a run and ipd_ua moved by up to 2% (0.486 against 0.495 uA at ff_hot); that alone would not meet the budget, so the finer step stays.
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release. Its 8 runs of 145 samples come to about 290 CPU minutes, and the whole signoff run of eupnix to 368 CPU minutes and 48.6 minutes on this 8-core machine, where each dc_transfer run (about 37 minutes) sets the wall time. The CI run in a fresh clone with an empty HOME on 2026-12-20 took 58.2 minutes (3491 s) and 418 CPU minutes on this 8-core machine, with 16.4 to 17.0 CPU seconds a whole-circuit sample under that load; .ci/run prints both times. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and both stand in signoff/pending.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release. In the CI run below its 8 runs of 145 samples came to about 210 CPU minutes, and they (33 to 35 minutes each, with twelve simulations sharing the 8 cores) set the wall time of the signoff run of eupnix (35.4 minutes). The pdown bench runs at each corner and again at 27 C for the stretch row, so tt and tt at 27 C, and ss_cold and ss_hot at 27 C, are the same simulation run twice. The CI run in a fresh clone of commit e74f6bf with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20) took 37.7 minutes (2262 s) and 276.5 CPU minutes on this 8-core machine; .ci/run prints both times. Its figures equal those of the Results table. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and both stand in signoff/pending.
