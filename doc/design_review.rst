@@ -220,8 +220,8 @@ in signoff/pending.
        wakeup bench removed; pdown shortened. xtrtol = 7 was compared at four
        corners and both inputs: 1.31 to 1.43 times faster, but mean codes
        moved by up to 0.023 code and wake_us read 85.6 us at ff_hot, so it is
-       not adopted (Design failures, Simulation cost). The CI run now takes
-       276.5 CPU minutes and 37.7 minutes on 8 cores.
+       not adopted (Design failures, Simulation cost). The CI runs of
+       e74f6bf and 9c61a6d took 276.5 and 258.6 CPU minutes on 8 cores.
      - ci_duration (pending), README, Simulation cost
    * - C14
      - Documents disagreed with the project (wake-up window, Gm bench output

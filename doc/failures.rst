@@ -92,30 +92,30 @@ Gm cell in a second excursion at release in the whole circuit
    pull-up. Until they arrive, the output copies sink more than the cmfb
    loads can source, and the integrating node's common mode falls to 0.27 V
    (0.22 V in wake_gm). In the whole circuit that node recovers from 6.4 to
-   7.0 us, its first step at a quantizer sampling phase, about 1.5 us earlier
-   than in wake_gm, and overshoots to 1.18 V. The shunt gate on the +200 mV
-   side, which has 0.12 V further to fall than at wake_gm's zero input,
-   undershoots its running level by 0.16 V at 7.6 us. Its source node then overshoots,
-   the input device's drain leaves regulation (1.15 V against 0.30 V) from
-   7.8 to 9.5 us, and the gate climbs back on the 0.5 uA pull-up, so the cell
-   is in this second excursion at release (9.48 us). Attempt five held vmid
-   on its boost divider until release (vmid then 0.897 V at release against
-   0.834 V): the excursion was the same within 3 mV, so vmid is not the
-   cause. Attempt six, in a scratch copy of wake_gm at +/-200 mV and tt,
+   7.0 us, its first step at a quantizer sampling phase, about 1.5 us
+   earlier than in wake_gm, and overshoots to 1.18 V. The shunt gate on the
+   +200 mV side, which has 0.12 V further to fall than at wake_gm's zero
+   input, undershoots its running level by 0.16 V at 7.6 us. Its source node
+   then overshoots, the input device's drain leaves regulation (1.15 V
+   against 0.30 V) from 7.8 to 9.5 us, and the gate climbs back on the 0.5
+   uA pull-up, so the cell is in this second excursion at release (9.48 us).
+   Attempt five held vmid on its boost divider until release (vmid then
+   0.897 V at release against 0.834 V): the excursion was the same within 3
+   mV, so vmid is not the cause. Attempt six, in a scratch copy of wake_gm
+   at +/-200 mV and tt (gm_core extracted, the other blocks schematics),
    switched three, four or five of the eight vbp reference units off during
    the boost, so that the current sources and pull-ups ran at 1.9, 1.5 or
-   1.1 times while the sinks ran at three: the shunt gates still reached 1.26
-   to 1.29 V by the boost's end, and the error at release was 0.58, 0.62 and
-   1.15% against 0.65%. During the boost the input device's drain sits at
-   the folded cascode's gate level (both 1.43 V at 2 us in the whole
+   1.1 times while the sinks ran at three: the shunt gates still reached
+   1.26 to 1.29 V by the boost's end, and the error at release was 0.58,
+   0.62 and 1.15% against 0.65%. During the boost the input device's drain
+   sits at the folded cascode's gate level (both 1.43 V at 2 us in the whole
    circuit), so the cascode is off and the gates rise on the pull-up alone,
-   whatever the ratio. What
-   remains is the shunt gates' slewing: a preset of the shunt
-   gates from a replica during the boost, or a clamp that keeps them near
-   their running level, needs new devices and ports in the drawn core; more
-   standing current in the auxiliary amplifier cost 4.6 uVrms of noise at
-   ss_hot (the note above). The wake-up row holds with 2.7 us to spare, and
-   the item stays in signoff/pending (gm_wake_whole_circuit).
+   whatever the ratio. What remains is the shunt gates' slewing: a preset of
+   the shunt gates from a replica during the boost, or a clamp that keeps
+   them near their running level, needs new devices and ports in the drawn
+   core; more standing current in the auxiliary amplifier cost 4.6 uVrms of
+   noise at ss_hot (the note above). The wake-up row holds with 2.7 us to
+   spare, and the item stays in signoff/pending (gm_wake_whole_circuit).
 
 Common-mode offset of 30 to 50 mV
    The cmfb mirror units had different widths, which fall in different model

@@ -40,7 +40,7 @@ Runs: `signoff run signoff/eupnix.toml` on 2026-12-20 in the working tree at com
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
-Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.999 at tt (0.982 to 1.004 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). A run of the whole circuit at tt and +200 mV with more nodes saved shows why it does not: after the boost the shunt gates (about 13 pF each) slew down for about 4 us, the integrating node's common mode collapses to 0.27 V meanwhile and, in the whole circuit, recovers 1.5 us earlier than in wake_gm and overshoots, and the shunt gate undershoots, so the cell is in a second excursion, with the input device's drain out of regulation, at release. Holding vmid stiff until release and a smaller boost of the current sources did not help; a preset or clamp of the shunt gates needs new devices in the drawn core (Design failures, Gm-C front end). The item stands in signoff/pending after six attempts. The wake-up row holds with 2.7 us to spare.
+Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.999 at tt (0.982 to 1.004 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 2.7 us to spare.
 
 The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 100 fF DAC unit draws about 0.07% and a 2.9 fF CDAC unit about 0.41%. The model will take these from the fixed-seed runs.
 
@@ -104,6 +104,6 @@ On a fresh machine of this project's kind, from the repository root:
 
 ## Simulation cost
 
-One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) costs about 55 s a sample with its layout extracted, and pdown runs two samples with the clock and two after it stops, with a 1 ns step (233 CPU s a run at tt). Rerun from the CI run's decks with the 12.2 ns step of the other decks, pdown took 141 to 152 CPU s a run and ipd_ua moved by up to 2% (0.486 against 0.495 uA at ff_hot); that alone would not meet the budget, so the finer step stays.
+One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine, and pdown runs two samples with the clock and two after it stops, with a 1 ns step (233 CPU s a run at tt on the earlier machine). Rerun from the decks of the CI run of e74f6bf (kit cells and gm_core extracted) with the 12.2 ns step of the other decks, pdown took 141 to 152 CPU s a run and ipd_ua moved by up to 2% (0.486 against 0.495 uA at ff_hot); that alone would not meet the budget, so the finer step stays.
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release. In the CI run below its 8 runs of 145 samples came to about 210 CPU minutes, and they (33 to 35 minutes each, with twelve simulations sharing the 8 cores) set the wall time of the signoff run of eupnix (35.4 minutes). The pdown bench runs at each corner and again at 27 C for the stretch row, so tt and tt at 27 C, and ss_cold and ss_hot at 27 C, are the same simulation run twice. The CI run in a fresh clone of commit e74f6bf with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20) took 37.7 minutes (2262 s) and 276.5 CPU minutes on this 8-core machine; .ci/run prints both times. Its figures equal those of the Results table. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and both stand in signoff/pending.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release. In the CI run below its 8 runs of 145 samples came to about 210 CPU minutes, and they (33 to 35 minutes each, with twelve simulations sharing the 8 cores) set the wall time of the signoff run of eupnix (35.4 minutes). The pdown bench runs at each corner and again at 27 C for the stretch row, so tt and tt at 27 C, and ss_cold and ss_hot at 27 C, are the same simulation run twice. The CI runs in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20) took 37.7 minutes and 276.5 CPU minutes for commit e74f6bf, and 35.5 minutes and 258.6 CPU minutes for commit 9c61a6d, on this 8-core machine; .ci/run prints both times. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and both stand in signoff/pending.
