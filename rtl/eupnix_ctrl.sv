@@ -33,6 +33,10 @@ module eupnix_ctrl (
   logic [5:0] samples;
   logic       released;
   logic       boosted;
+  logic [3:0] pointer;
+  logic [4:0] pointer_sum;
+  logic       wrapped;
+  logic [3:0] pointer_next;
 
   // clock gated at the port, ahead of any buffer
   eupnix_clock_gate port_gate (
@@ -116,11 +120,25 @@ module eupnix_ctrl (
   assign irst  = ~released;
   assign boost = ~boosted & ~pd;
 
-  // thermometer precharge of the feedback DAC
+  // data-weighted averaging of the feedback DAC's 15 units
+  assign pointer_sum = {1'b0, pointer} + {1'b0, code};
+  assign wrapped = pointer_sum >= 5'd15;
+  assign pointer_next = wrapped ? 4'(pointer_sum - 5'd15) : pointer_sum[3:0];
+
+  // the pointer moves after the precharge of periods 8 to 13 has used it, so
+  // that each sample's run of units starts where the last one ended
+  always_ff @(posedge clk_sample or posedge pd)
+    if (pd) pointer <= 4'd0;
+    else if (phase == 4'd15) pointer <= pointer_next;
+
+  // unit k is up when k - 1 lies in the run from pointer to pointer_next, wrapped at 15
   always_comb
     for (int k = 1; k <= 15; k++) begin
-      up[k] = precharge & (code >= k[3:0]);
-      dn[k] = precharge & (code < k[3:0]);
+      logic selected;
+      if (wrapped) selected = 4'(k - 1) >= pointer || 4'(k - 1) < pointer_next;
+      else selected = 4'(k - 1) >= pointer && 4'(k - 1) < pointer_next;
+      up[k] = precharge & selected;
+      dn[k] = precharge & ~selected;
     end
 
 endmodule
