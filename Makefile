@@ -5,7 +5,7 @@ RTL := rtl/eupnix_clock_gate.sv rtl/eupnix_ctrl.sv
 PORTS := clk pd cmp samp b cmpclk rs integ rsttop irst boost dump up dn code valid ready
 CONFIGS := signoff/eupnix.toml signoff/gm_core.toml
 
-.PHONY: all setup logic layout test check signoff run crossed clean
+.PHONY: all setup logic logic_bench logic_reset layout test check signoff run crossed clean
 
 all: logic
 
@@ -45,6 +45,14 @@ $(LOGIC)/mapped_equal.log: $(LOGIC)/eupnix_ctrl.json tests/logic/mapped_equiv_tb
 	@grep comparisons $(LOGIC)/mapped_equal.run
 	grep -q '^MAPPED EQUAL$$' $(LOGIC)/mapped_equal.run || { head -20 $(LOGIC)/mapped_equal.run; exit 1; }
 	mv $(LOGIC)/mapped_equal.run $@
+
+# RTL benches of the logic, run by signoff in its own folder or by hand in build/logic
+BENCH_DIR ?= $(or $(SIGNOFF_DIR),$(LOGIC))
+
+logic_bench logic_reset: %: tests/logic/%.sv $(RTL)
+	mkdir -p $(BENCH_DIR)
+	iverilog -g2012 -o $(BENCH_DIR)/$@.vvp $^
+	vvp -n $(BENCH_DIR)/$@.vvp
 
 # drawn gm_core, from the kit's device generators in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
