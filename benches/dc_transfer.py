@@ -1,12 +1,19 @@
-"""Whole-circuit DC transfer and wake-up: two runs from power-down, at -200 mV and +200 mV."""
+"""Whole-circuit DC transfer and wake-up: two runs from power-down, at -200 mV and +200 mV, and the model beside them."""
 
 import argparse
 import os
 import sys
+from pathlib import Path
 
+import numpy as np
 
 import deck
 import measure
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import blocks  # noqa: E402
+import loop  # noqa: E402
 
 RELEASE = 100e-9
 SAMPLE = 781.25e-9
@@ -14,11 +21,13 @@ SETTLE = 16
 AVERAGED = 128
 BITS = ["code3", "code2", "code1", "code0"]
 SOURCE_NODES = ["sp", "sn", "xp", "xn"]
+UNITS = [f"up{unit}" for unit in range(1, 16)]
+CLOCK = 48.828125e-9
 
 
 def measure_run(folder, vdd, settle, averaged):
     """Codes, their mean, wake time and the Gm cell's settling error at release of one run."""
-    names = BITS + ["valid", "ready", "irst"] + SOURCE_NODES
+    names = BITS + ["valid", "ready", "irst"] + SOURCE_NODES + UNITS
     columns = measure.read_columns(folder / "codes.txt", names)
     times, codes = measure.sample_codes(columns["time"], [columns[bit] for bit in BITS], columns["valid"], vdd)
     if len(codes) < settle + averaged:
@@ -38,7 +47,26 @@ def measure_run(folder, vdd, settle, averaged):
     release = measure.falling_edge(columns["time"], columns["irst"], vdd, after=RELEASE)
     final = times[settle] - 0.5 * SAMPLE
     errors = [measure.release_error_pct(columns["time"], columns[node], release, final) for node in SOURCE_NODES]
-    return codes, mean, wake, max(errors), release
+    uses = unit_uses(columns, times[settle:], vdd)
+    return codes, times, mean, wake, max(errors), release, uses
+
+
+def unit_uses(columns, times, vdd):
+    """How often each feedback DAC unit is precharged up, read two clock periods into the precharge."""
+    uses = np.zeros(len(UNITS), int)
+    for unit, name in enumerate(UNITS):
+        levels = np.interp(np.asarray(times) + 2 * CLOCK, columns["time"], columns[name])
+        if np.any(np.abs(levels - 0.5 * vdd) < 0.25 * vdd):
+            raise measure.MeasureError(f"{name} is not at a logic level during the precharge")
+        uses[unit] = int(np.sum(levels > 0.5 * vdd))
+    return uses
+
+
+def model_codes(model, vdiff, codes, release_index):
+    """The model's codes from the transient's reset state: released at the same sample, pointer where the logic left it."""
+    pointer = int(np.sum(codes[:release_index])) % loop.UNITS
+    modelled = loop.run(model, np.full(len(codes) - release_index, vdiff), pointer=pointer)
+    return np.concatenate([np.asarray(codes[:release_index]), modelled])
 
 
 def main(argv=None):
@@ -55,22 +83,43 @@ def main(argv=None):
         run_folder = folder / f"input{index}"
         run_folder.mkdir(parents=True, exist_ok=True)
         runs.append(deck.write("dc_transfer", run_folder, header, netlist, {"vdiff": vdiff, "samples": samples}))
+    # the model's block benches run beside the transients, without noise or mismatch as they have none
+    block_runs = blocks.prepare(folder / "blocks", noise=False, mismatch=False)
     seconds = deck.run(*runs)
+    block_seconds = deck.run(*block_runs.values())
+    try:
+        model = blocks.read(block_runs)
+    except blocks.BlockError as error:
+        raise measure.MeasureError(f"model: {error}") from None
 
-    means, wakes, errors = [], [], []
+    means, wakes, errors, model_errors = [], [], [], []
     for index, (vdiff, run) in enumerate(zip(args.inputs, runs)):
-        codes, mean, wake, error, release = measure_run(run.parent, vdd, SETTLE, args.averaged)
+        codes, times, mean, wake, error, release, uses = measure_run(run.parent, vdd, SETTLE, args.averaged)
         means.append(mean)
         wakes.append(wake)
         errors.append(error)
         print(f"input{index}: {vdiff * 1e3:+.0f} mV, release at {release * 1e6:.3f} us")
         print(f"input{index}: codes " + " ".join(str(code) for code in codes))
         print(f"mean_code_{index} = {mean:.4f}")
+        print(f"input{index}: unit uses over {args.averaged} samples " + " ".join(str(use) for use in uses))
+        print(f"unit_use_spread_{index} = {uses.max() - uses.min()}")
+
+        release_index = int(round((release - RELEASE) / SAMPLE))
+        if not 0 < release_index < SETTLE:
+            raise measure.MeasureError(f"input{index}: release at sample {release_index}, not within the first {SETTLE}")
+        modelled = model_codes(model, vdiff, codes, release_index)
+        (run.parent / "model_codes.txt").write_text("".join(f"{t:.9e} {c}\n" for t, c in zip(times, modelled)))
+        model_mean = measure.window_mean(modelled, SETTLE, args.averaged)
+        model_errors.append(abs(model_mean - mean) / measure.FULL_SCALE * 100)
+        print(f"model_mean_code_{index} = {model_mean:.4f}")
     if len(means) == 2:
         print(f"span_pct_fs = {(means[1] - means[0]) / measure.FULL_SCALE * 100:.3f}")
     print(f"wake_us = {max(wakes) * 1e6:.3f}")
     print(f"release_error_pct = {max(errors):.3f}")
+    print(f"model_error_pct_fs = {max(model_errors):.3f}")
+    print(f"lambda = {model.lam:.5f}")
     print(f"cpu_s_per_sample = {seconds / (samples * len(runs)):.3f}")
+    print(f"model_block_cpu_s = {block_seconds:.1f}")
     return 0
 
 

@@ -29,10 +29,12 @@ set num_threads=1
 save v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(irst)
 + v(xeupnix.xintegrator.xgm.sp) v(xeupnix.xintegrator.xgm.sn)
 + v(xeupnix.xintegrator.xgm.xp) v(xeupnix.xintegrator.xgm.xn)
++ v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15)
 tran 12.20703125n $&tstop
 linearize
 wrdata codes.txt v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(irst)
 + v(xeupnix.xintegrator.xgm.sp) v(xeupnix.xintegrator.xgm.sn)
 + v(xeupnix.xintegrator.xgm.xp) v(xeupnix.xintegrator.xgm.xn)
++ v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15)
 .endc
 .end

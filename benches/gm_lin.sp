@@ -43,6 +43,7 @@ option reltol=1e-6 abstol=1e-15 vntol=1e-9 itl2=500
 dc vhalf -0.1025 0.1025 0.00125
 let vin = v(inp_src, inn_src)
 let idiff = (i(voutp) - i(voutn))/2
+wrdata gm_curve.txt vin idiff
 let n = length(vin)
 let gm = vector(n)*0
 let k = 1

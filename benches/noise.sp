@@ -64,6 +64,8 @@ let vsupply = @vvdd[dc]
 
 * front end
 noise v(outp, outn) vsig dec 20 10 10k 1
+setplot noise1
+wrdata noise_psd.txt inoise_spectrum
 setplot noise2
 let irn_front = sqrt(inoise_total)
 set irn_front = "$&irn_front"

@@ -1,4 +1,5 @@
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -10,13 +11,16 @@ import dc_transfer  # noqa: E402
 import deck  # noqa: E402
 import measure  # noqa: E402
 
+import blocks  # noqa: E402  (on the path that dc_transfer sets)
+import loop  # noqa: E402
+
 VDD = 1.8
 T = 781.25e-9
 POINTS = 16
 
 
 def record(codes, release_sample, source_offset):
-    """A wrdata file of the run: bits, valid, ready, irst and four source nodes, sixteen points a sample."""
+    """A wrdata file of the run: bits, valid, ready, irst, four source nodes and the units' precharge, sixteen points a sample."""
     count = len(codes) * POINTS
     time = dc_transfer.RELEASE + np.arange(count) * T / POINTS
     sample = np.arange(count) // POINTS
@@ -27,7 +31,12 @@ def record(codes, release_sample, source_offset):
     ready = np.where(sample >= 32, VDD, 0.0)
     irst = np.where(sample < release_sample, VDD, 0.0)
     node = np.where(sample < release_sample + 1, 1.0 + source_offset, 1.0)
-    columns = bits + [valid, ready, irst] + [node] * 4
+    # data-weighted averaging: the run of code units from a pointer that the code advances
+    pointer = np.concatenate([[0], np.cumsum(codes[::POINTS])[:-1]]) % 15
+    start = pointer[sample]
+    precharge = (phase >= 8) & (phase <= 13)
+    units = [np.where(precharge & ((unit - start) % 15 < codes), VDD, 0.0) for unit in range(15)]
+    columns = bits + [valid, ready, irst] + [node] * 4 + units
     return np.column_stack([value for column in columns for value in (time, column)])
 
 
@@ -55,6 +64,9 @@ def fake_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(deck, "corner", lambda: (tmp_path / "header", tmp_path / "netlist", tmp_path))
     monkeypatch.setattr(deck, "write", write)
     monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(blocks, "prepare", lambda folder, noise, mismatch: {})
+    monkeypatch.setattr(blocks, "read", lambda runs: SimpleNamespace(lam=0.13))
+    monkeypatch.setattr(loop, "run", lambda model, vin, pointer: np.where(np.arange(len(vin)) % 2, 5, 4) + 7 * (vin[0] > 0))
     return tmp_path
 
 
@@ -71,6 +83,9 @@ def test_span_wake_and_release_error(fake_runs, capsys):
     # the average is in the band once its 16 samples start at sample 8; codes are read at valid's middle
     assert printed["wake_us"] == pytest.approx((8 + 15 + 8.5 / POINTS) * T * 1e6, abs=1e-3)
     assert printed["release_error_pct"] == pytest.approx(5.0)
+    assert printed["unit_use_spread_0"] <= 1 and printed["unit_use_spread_1"] <= 1
+    # the stand-in model gives 4.5 and 11.5 against the record's 4.5 and 11.5
+    assert printed["model_error_pct_fs"] == pytest.approx(0.0)
 
 
 def test_short_record_fails(fake_runs, monkeypatch):
