@@ -7,12 +7,12 @@ DC_BINS = 3
 
 
 def power_spectrum(codes):
-    """One-sided power of each bin, with the window's power gain taken out."""
+    """One-sided power of each bin, scaled so that a sine's main lobe sums to its mean square."""
     codes = np.asarray(codes, float)
     # periodic Hann, so that a tone on a bin stays within three bins
     window = np.hanning(len(codes) + 1)[:-1]
     spectrum = np.fft.rfft((codes - codes.mean()) * window)
-    return np.abs(spectrum) ** 2 / np.sum(window ** 2)
+    return 2 * np.abs(spectrum) ** 2 / (len(codes) * np.sum(window ** 2))
 
 
 def sndr_db(codes, sample_rate, signal_hz, band_hz):
@@ -31,7 +31,6 @@ def sndr_db(codes, sample_rate, signal_hz, band_hz):
 def spectrum_dbfs(codes, sample_rate, full_scale):
     """Frequency and power in dB against a full-scale sine of the given peak amplitude in codes."""
     power = power_spectrum(codes)
-    # a sine of amplitude A puts A^2/2 into its main lobe; the lobe of this window sums to that
     reference = full_scale ** 2 / 2
     frequency = np.arange(len(power)) * sample_rate / len(codes)
     return frequency, 10 * np.log10(np.maximum(power, 1e-30) / reference)

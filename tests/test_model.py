@@ -1,0 +1,129 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import blocks  # noqa: E402
+import loop  # noqa: E402
+import model_sndr  # noqa: E402
+import spectrum  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+FS = 1 / loop.SAMPLE
+
+
+def ideal(shaping="thermometer"):
+    """No charge-sharing loss, unit DAC steps, binary CDAC, residue gain one: NTF (1 - z^-1)^2 in code units."""
+    return loop.Loop(
+        vin_curve=np.array([-100.0, 100.0]), iout_curve=np.array([-100.0, 100.0]) / (2 * loop.SAMPLE),
+        c_node=1.0, c_dac=0.0, c_top=0.0, g_node=0.0,
+        q_up=np.full(15, -0.5), q_dn=np.full(15, 0.5), steps=np.array([8.0, 4.0, 2.0, 1.0]),
+        residue_gain=1.0, shaping=shaping,
+    )
+
+
+def test_ideal_loop_matches_the_toolbox():
+    delsig = pytest.importorskip("pydsm.delsig", reason="pydsm is installed by tools/install.sh")
+    count = 2 ** 16
+    bins = 104
+    frequency = bins / (count * loop.SAMPLE)
+    amplitude = 5.0
+    time = np.arange(count + 1024)
+    u = amplitude * np.sin(2 * np.pi * frequency * time * loop.SAMPLE)
+
+    # the model's codes 0 to 15 are the toolbox's levels -15 to 15, two apart
+    codes = loop.run(ideal(), u)[1024:]
+    toolbox = delsig.simulateDSM(2 * u, ([1, 1], [0, 0], 1), nlev=16)[0][1024:]
+    ours = spectrum.sndr_db(2 * codes - 15, FS, frequency, loop.BAND)
+    theirs = spectrum.sndr_db(toolbox, FS, frequency, loop.BAND)
+    assert ours == pytest.approx(theirs, abs=1.5)
+
+    # both noise floors rise 40 dB a decade, from 1 kHz to 10 kHz
+    for record in (2 * codes - 15, toolbox):
+        power = spectrum.power_spectrum(record)
+        resolution = FS / count
+
+        def band(low, high):
+            return power[int(low / resolution):int(high / resolution)].mean()
+
+        slope = 10 * np.log10(band(90e3, 110e3) / band(9e3, 11e3))
+        assert slope == pytest.approx(40, abs=3)
+
+
+def test_one_unit_error_gives_the_predicted_third_harmonic():
+    # unit 8 of the thermometer DAC carries 2% more charge: a step of 0.02 code in the feedback at code 8
+    error = 0.02
+    model = ideal()
+    model.q_up = model.q_up.copy()
+    model.q_dn = model.q_dn.copy()
+    model.q_up[7] *= 1 + error
+    model.q_dn[7] *= 1 + error
+    count = 2 ** 17
+    bins = 208
+    frequency = bins / (count * loop.SAMPLE)
+    amplitude = 5.0
+    u = amplitude * np.sin(2 * np.pi * frequency * (np.arange(count + 1024) + 0.5) * loop.SAMPLE)
+    codes = loop.run(model, u)[1024:]
+
+    # the step sits half a code above the middle; the shaped quantization noise, of variance 6/12 code^2,
+    # blurs it like a Gaussian, which scales harmonic n by exp(-(n sigma / (A cos phi))^2 / 2)
+    phase = np.arcsin(0.5 / amplitude)
+    blur = np.exp(-(3 * np.sqrt(0.5) / (amplitude * np.cos(phase))) ** 2 / 2)
+    predicted = error * 2 / (3 * np.pi) * abs(np.cos(3 * phase)) * blur
+
+    power = spectrum.power_spectrum(codes)
+    third = power[3 * bins - 3:3 * bins + 4].sum()
+    measured = np.sqrt(2 * third)
+    assert 20 * np.log10(measured / predicted) == pytest.approx(0, abs=1.0)
+
+    # the same unit under data-weighted averaging leaves no third harmonic above the noise around it
+    model.shaping = "dwa"
+    power = spectrum.power_spectrum(loop.run(model, u)[1024:])
+    third = np.sqrt(2 * power[3 * bins - 3:3 * bins + 4].sum())
+    assert third < predicted / 10
+
+
+def test_missing_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("q_up_fc = -1.8e+02\n")
+    with pytest.raises(blocks.BlockError, match="q_dn_fc"):
+        blocks.figures(log, ["q_up_fc", "q_dn_fc"])
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "model_block_garbled.log").read_text())
+    with pytest.raises(blocks.BlockError):
+        blocks.figures(log, blocks.BENCHES["model_cdac"])
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("residue_gain = 1.0\nresidue_gain = 0.9\nlsb_mv = 25\n")
+    with pytest.raises(blocks.BlockError, match="twice"):
+        blocks.figures(log, ["residue_gain", "lsb_mv"])
+
+
+def test_missing_curve_fails(tmp_path):
+    with pytest.raises(blocks.BlockError, match="not written"):
+        blocks.table(tmp_path / "gm_curve.txt", 2)
+
+
+def test_model_sndr_exits_on_a_block_error(tmp_path, monkeypatch):
+    def broken(folder, shaping):
+        raise blocks.BlockError("model_caps/run.log: no value for c_top_ff")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(blocks, "build", broken)
+    with pytest.raises(SystemExit) as exit_info:
+        model_sndr.main([])
+    assert "c_top_ff" in str(exit_info.value.code)
+
+
+def test_dynamic_range_from_the_small_levels():
+    levels = [0, -6, -20, -40, -60]
+    sndr = [70, 68, 58, 38, 18]
+    assert spectrum.dynamic_range_db(levels, sndr) == pytest.approx(78)
