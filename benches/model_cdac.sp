@@ -12,11 +12,11 @@ vib ib_sar ib 0
 xib_gm_standin ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xib_cmfb_standin ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* integrating node: zero while the steps are taken, then a differential ramp from -16 to +16 mV, 0.48 mV a comparator period
+* integrating node: zero while the steps are taken, then a differential ramp from -48 to +48 mV, 1.4 mV a comparator period
 einp_cm inp_cm 0 vmid 0 1
 einn_cm inn_cm 0 vmid 0 1
-vinp_src inp_src inp_cm pwl(0 0 420n -8m 3700n 8m)
-vinn_src inn_src inn_cm pwl(0 0 420n 8m 3700n -8m)
+vinp_src inp_src inp_cm pwl(0 0 420n -24m 3700n 24m)
+vinn_src inn_src inn_cm pwl(0 0 420n 24m 3700n -24m)
 rinp inp_src vinp 2k
 rinn inn_src vinn 2k
 

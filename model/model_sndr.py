@@ -1,6 +1,7 @@
 """SNDR and dynamic range of the loop model, its parameters from block benches at this corner and seed."""
 
 import argparse
+import copy
 import os
 import sys
 from pathlib import Path
@@ -50,11 +51,19 @@ def main(argv=None):
     print(f"c_sum_pf = {model.c_sum * 1e12:.4f}")
     units = np.asarray(model.q_up) / np.mean(model.q_up)
     print(f"unit_sigma_pct = {100 * np.std(units):.4f}")
+    print(f"irn_front_uvrms = {model.extra['noise.irn_front_uvrms']:.3f}")
     steps = np.asarray(model.steps) / model.steps[3]
     print("cdac steps against bit 0: " + " ".join(f"{step:.4f}" for step in steps))
 
     codes, sndr = measure(model, 0.0, seed)
     print(f"sndr_db = {sndr:.2f}")
+    other = "thermometer" if model.shaping == "dwa" else "dwa"
+    model.shaping = other
+    print(f"sndr_{other}_db = {measure(model, 0.0, seed)[1]:.2f}")
+    model.shaping = args.shaping
+    binary = copy.deepcopy(model)
+    binary.steps = model.steps[3] * np.array([8.0, 4.0, 2.0, 1.0])
+    print(f"sndr_binary_cdac_db = {measure(binary, 0.0, seed)[1]:.2f}")
     frequency, power = spectrum.spectrum_dbfs(codes, 1 / loop.SAMPLE, loop.LEVELS / 2)
     keep = frequency <= 160e3
     np.savetxt(folder / "spectrum.txt", np.column_stack([frequency[keep], power[keep]]), fmt="%.6g",
