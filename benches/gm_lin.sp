@@ -62,5 +62,14 @@ while k < n - 1
   let k = k + 1
 end
 echo "gm_dev_pct = $&dev"
+
+* deviation curve, inner points only
+let last = n - 2
+let vin_mv = vin[1,last] * 1e3
+let dev_pct = (gm[1,last] - gm0) / gm0 * 100
+setscale vin_mv
+set wr_singlescale
+set wr_vecnames
+wrdata gm_lin.txt dev_pct
 .endc
 .end

@@ -64,6 +64,11 @@ let vsupply = @vvdd[dc]
 
 * front end
 noise v(outp, outn) vsig dec 20 10 10k 1
+setplot noise1
+let density_nv = sqrt(inoise_spectrum) * 1e9
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt density_nv
 setplot noise2
 let irn_front = sqrt(inoise_total)
 set irn_front = "$&irn_front"
