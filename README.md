@@ -99,6 +99,7 @@ On a fresh machine of this project's kind, from the repository root:
     bash tools/install.sh && make run      # 24 samples at +100 mV and tt, printing the codes and their mean
     bash tools/install.sh && make check    # logic build, layout, unit tests, signoff on both configurations
     make crossed                           # block benches at the crossed corners, outside CI
+    make plots RUN="..."                   # the datasheet's plots from build/signoff/eupnix; needs matplotlib, which CI does not install
 
 `make run` took 2.8 CPU minutes (and as long in wall time) on the machine of 2026-12-20's runs, and about 6 on an earlier one. `make check` is the command that CI runs (.ci/run).
 
