@@ -97,7 +97,9 @@ def test_sources(run, tmp_path):
 
 
 def test_markup_in_a_condition_is_escaped(run, tmp_path):
-    assert by_name(make(run, tmp_path))["noise"][1] == "Input-referred noise, 10 Hz to 10 kHz \\| estimate"
+    table = by_name(make(run, tmp_path))
+    assert table["noise"][1] == "\\(1) Input-referred noise, 10 Hz to 10 kHz \\| estimate"
+    assert table["gm_linearity"][5] == "\\%"
 
 
 # min and max do not depend on the order of the values

@@ -174,7 +174,10 @@ def table_rows(rows, values, statuses, spec_folder):
 def rst_text(text):
     """Text with the characters that reStructuredText would read as markup escaped."""
     text = re.sub(r"([\\*`|])", r"\\\1", text)
-    return re.sub(r"_(?=\W|$)", r"\\_", text)
+    text = re.sub(r"_(?=\W|$)", r"\\_", text)
+
+    # a leading enumerator such as (1), or a cell of punctuation alone, would be read as a list or a transition
+    return "\\" + text if re.match(r"\(?\w{1,2}[.)] |[-+] |[^\w\s\\]+$", text) else text
 
 
 def rst_table(title, lines):

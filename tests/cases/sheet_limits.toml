@@ -36,7 +36,7 @@ name = "noise"
 figure = "noise.irn_uvrms"
 max = 25
 unit = "uVrms"
-about = "Input-referred noise, 10 Hz to 10 kHz | estimate"
+about = "(1) Input-referred noise, 10 Hz to 10 kHz | estimate"
 
 [[spec]]
 name = "gm_linearity"

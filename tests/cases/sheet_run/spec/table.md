@@ -1,7 +1,7 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code span of a +/-200 mV DC input | at least 35, at most 90 | 39.6 | % FS | ss_hot | 39.6 | 56.201 | met on the schematic |
-| Input-referred noise, 10 Hz to 10 kHz \| estimate | at most 25 |  | uVrms |  |  |  | not measured |
+| (1) Input-referred noise, 10 Hz to 10 kHz \| estimate | at most 25 |  | uVrms |  |  |  | not measured |
 | Gm deviation across +/-200 mV | at most 0.1 | 0.057867 | % | ff_hot | 0.0036079 | 0.057867 | met on the schematic |
 | Gm deviation across +/-200 mV, fixed-seed mismatch | at most 0.1 | 0.024294 | % | tt sample 2 | 0.0039219 | 0.024294 | met on the schematic |
 | SNDR on the model | at least 66 | 69.5 | dB | tt sample 2 | 69.5 | 71.25 | met on the schematic |
