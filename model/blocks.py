@@ -48,6 +48,20 @@ def table(path, columns):
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
+def named_table(path, name):
+    """Scale and one named vector of a wrdata file written with one scale and a header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} was not written")
+    header = path.read_text().split("\n", 1)[0].split()
+    if name not in header[1:]:
+        raise BlockError(f"{path}: no column {name} in its header")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: {data.shape[0]} rows, or a value that is not a number")
+    return data[:, 0], data[:, header.index(name)]
+
+
 BENCHES = {
     "dac_charge": ["q_up_fc", "q_dn_fc"],
     "gm_lin": ["gm_dev_pct"],
@@ -103,8 +117,8 @@ def read(runs, shaping="dwa"):
 
     noise_psd, sampled = (), 0.0
     if "noise" in results:
-        frequency, (psd,) = table(folder["noise"] / "noise_psd.txt", 1)
-        noise_psd = (frequency, psd)
+        frequency, density = named_table(folder["noise"] / "noise_density.txt", "density_nv")
+        noise_psd = (frequency, (density * 1e-9) ** 2)
         sampled = 1e-6 * np.hypot(results["noise"]["irn_dac_uvrms"], results["noise"]["irn_samp_uvrms"])
 
     return Loop(
