@@ -4,8 +4,8 @@ Design failures
 Each failure met while the design was built, with its cause and the fix.
 Figures are from the schematic at the corner named, by `signoff sim` of the
 block's bench or by ngspice runs of scratch copies of that bench with the
-corner's header, unless a note says the Gm core was extracted. None is from a
-model.
+corner's header, unless a note says the Gm core was extracted. Only those
+under Loop model are from the model.
 
 Bias generator
 --------------
@@ -258,6 +258,13 @@ Outputs scrambled through d_cosim
    list as the vector's MSB. The wrapper now drives two 24-bit vectors in the
    deck's order, and the build checks the order that vlnggen wrote.
 
+Unit selection larger than needed
+   The data-weighted averaging first mapped to 350 kit cells as a modulo-15
+   subtraction for each unit, 263 as a rotated thermometer and 226 as the
+   exclusive-or of two thermometers. Each unit now compares its index with
+   the pointer and with the pointer's next value, which maps to 221 cells
+   (142 before the rotation).
+
 Simulation cost
 ---------------
 
@@ -309,3 +316,36 @@ Merged capacitor units with too much mismatch
    but about 11 times the mismatch of 124 separate units over 30 seeds
    (1.42 fF against 0.131 fF). Units that always switch together are one
    instance with m = mult = N (0.144 fF over the same seeds).
+
+Loop model
+----------
+
+Span 2.3% short of the transistors
+   The first model took every sample's input charge onto the whole node
+   capacitance, units and top plates included, and gave mean codes of 3.836
+   and 11.281 at tt against dc_transfer's 3.742 and 11.359 (0.59% FS off,
+   against 0.3%). The units leave the node at the end of period 0, so the
+   charge of periods 1 to 3 is shared with the node and the top plates alone.
+   With that weight the model gave 3.750 and 11.359 (0.05% FS), from the same
+   block runs (`signoff sim` of model_sndr at tt, its blocks rerun by the
+   model from their logs).
+
+SNDR held at 51 dB by the window
+   A 2.03 kHz tone 0.87 bin off the grid leaks through the Hann window's side
+   lobes into the whole band: an ideal sine with 1 mcode of white noise read
+   50.9 dB at every level from 0 to -20 dB. The tone was put on bin 208 of the
+   2^17 samples (2031.25 Hz) and the window made periodic, and the same sine
+   read 84.9 dB.
+
+Comparator offset outside its ramp
+   model_cdac finds the comparator's offset as the first decision of 1 on a
+   ramp at the node. A ramp of +/-3 mV missed the offset at two of four seeds
+   at tt, and one of +/-16 mV at one of four at ss_hot (the draw of seed 1 there
+   was -11.4 mV). The ramp is now +/-48 mV in 1.4 mV steps; a ramp that never
+   crosses still prints no offset, so the run fails.
+
+Correction that cancelled the code
+   The first cost of the DAC correction was the in-band error alone, and
+   Nelder-Mead drove every unit's term toward -1, which removes the code and
+   its error together (36.9 dB after, from 64.3 dB). The cost is now the error
+   against the signal in the same band.
