@@ -5,7 +5,7 @@ RTL := rtl/eupnix_clock_gate.sv rtl/eupnix_ctrl.sv
 PORTS := clk pd cmp samp b cmpclk rs integ rsttop irst boost dump up dn code valid ready
 CONFIGS := signoff/eupnix.toml signoff/gm_core.toml
 
-.PHONY: all setup logic layout test check signoff run crossed clean
+.PHONY: all setup logic layout flow test check signoff run crossed clean
 
 all: logic
 
@@ -57,6 +57,10 @@ build/layout/gm_core.gds: layout/gm_core.tcl
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	grep -q "^Error" build/layout/magic.log && { grep "^Error" build/layout/magic.log; rm -f $@; exit 1; } || true
 	test -s $@
+
+# eupnix_ctrl through the kit's OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 test:
 	python3 -m pytest -q tests
