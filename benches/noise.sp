@@ -34,6 +34,13 @@ xsar_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 * stand-in for the residue ota's bias diode
 xib_sar_standin ib_sar ib_sar vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* the loop holds the node's differential level, which a mismatch offset would otherwise drive to a rail;
+* this conductance does it at DC alone, through a pole far below 10 Hz
+ehold_sense hold_sense 0 outp outn 1
+rhold hold_sense hold_slow 1e9
+chold hold_slow 0 1
+ghold outp outn hold_slow 0 1u
+
 * one DAC unit, its plates dumping onto vmid
 vup_src up_src 0 {vdd}
 vupb_src upb_src 0 0
