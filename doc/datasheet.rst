@@ -200,13 +200,34 @@ netlist elsewhere.
      - bias_gen with its gate loads, schematic.
    * - SNDR, dynamic range
      - model_sndr
-     - Model.
+     - Model, its parameters from block benches (schematic with gm_core
+       extracted) run at the same corner and mismatch seed.
+   * - logic bench, reset test
+     - logic_bench, logic_reset
+     - RTL in Icarus.
+   * - setup and hold slack, violations
+     - flow
+     - eupnix_ctrl routed by the OpenROAD flow on sky130_fd_sc_hd, timed at
+       its slow and fast Liberty corners.
 
 Model
 -----
 
-The model is a Python model of the loop's errors and noise, parameterised from
-block benches at each corner.
+SNDR and dynamic range come from a sample-by-sample model of the loop, because
+2^17 samples of the whole circuit would take weeks in ngspice. It carries the
+charge-sharing loss of the integrating node, the Gm cell's DC transfer, each
+feedback DAC unit's charge with its own mismatch and the data-weighted
+selection, the CDAC's bit steps, the residue integrator's gain, the
+comparator's offset, and the front end's noise as seeded samples with the
+.noise density. Every parameter is measured by a block bench at the same
+corner and mismatch seed as the figure. The comparator's own noise is not
+included, and its residue pair is taken at the same weight as its CDAC pair.
+
+SNDR is taken for a 400 mVpp sine at 2031.25 Hz over 2^17 samples with a Hann
+window. Dynamic range is the input level, against 400 mVpp, at which the SNDR
+extrapolates to 0 dB, negated, from the levels at or below -20 dB. The model's
+mean code at +/-200 mV DC is compared with every corner's whole-circuit run in
+the model agreement row.
 
 Plots
 -----

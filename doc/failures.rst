@@ -265,6 +265,33 @@ Unit selection larger than needed
    the pointer and with the pointer's next value, which maps to 221 cells
    (142 before the rotation).
 
+Logic flow
+----------
+
+Delay cells on the ports
+   The flow buffered every port with a delay cell (clkdlybuf4s15_1), which put
+   4.2 ns on the comparator strobe and left 0.14 ns of setup slack. The port
+   buffers are now buf_2 (BUFFER_PORTS_ARGS).
+
+Clock tree padded with delay buffers
+   The tree builder balanced the two clock gates with 11 to 13 delay buffers,
+   25 clock buffers for 29 registers. A derate of zero on the delay buffers
+   did not stop it; building the tree with no insertion delay and clkbuf_4
+   leaves 6 buffers, and the hold repair adds 5.
+
+Equivalence check on the latch gate
+   The flow's equivalence check reads the kit's Liberty, in which dlclkp has
+   no function, and stops with "Reading sources failed". It is off.
+
+Fanout count crash
+   OpenROAD's max_fanout_violation_count crashes in a fresh session unless a
+   report_check_types has run first, so flow/figures.tcl runs one.
+
+Power strap at the core's edge
+   On a larger trial netlist a power strap fell on the core's edge beside
+   metal3 pins, and detailed routing took 7.5 minutes and 25 iterations. A
+   core margin of 4 um brought it back to about a minute.
+
 Simulation cost
 ---------------
 
@@ -336,6 +363,17 @@ SNDR held at 51 dB by the window
    50.9 dB at every level from 0 to -20 dB. The tone was put on bin 208 of the
    2^17 samples (2031.25 Hz) and the window made periodic, and the same sine
    read 84.9 dB.
+
+Front-end noise of 49 to 78 uVrms at some seeds
+   With mismatch, the noise bench's integrating node has no differential
+   level of its own: the offset current of a fixed-seed draw drove it toward
+   a rail, and the .noise estimate of the front end read 77.5 uVrms at tt and
+   49.2 at ss_hot for seed 1, against 19.1 and 22.3 nominal, led by the
+   common-mode loop's tail and reference devices. In the loop the feedback
+   DAC holds that level. The bench now holds it by a conductance that acts at
+   DC alone (a pole far below 10 Hz); the seed-1 front end at tt then reads
+   19.76 uVrms, and the nominal figures at tt are unchanged to the last digit
+   (ngspice runs of the bench's deck from model_sndr's run folders).
 
 Comparator offset outside its ramp
    model_cdac finds the comparator's offset as the first decision of 1 on a

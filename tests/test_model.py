@@ -26,7 +26,7 @@ def ideal(shaping="thermometer"):
 
 
 def test_ideal_loop_matches_the_toolbox():
-    delsig = pytest.importorskip("pydsm.delsig", reason="pydsm is installed by tools/install.sh")
+    from pydsm import delsig
     count = 2 ** 16
     bins = 104
     frequency = bins / (count * loop.SAMPLE)

@@ -70,11 +70,11 @@ After pd falls the bias generator runs boosted for 4 samples (the Gm cell's bias
 | gm_bias | netlist/gm_bias.spice | the Gm cell's bias levels (vbp, vpc, vbc, vcn) from ib_gm, and its power-down drive |
 | cmfb | netlist/cmfb.spice | degenerated PMOS cascode loads, common mode sensed by a differential-difference pair |
 | integrator | netlist/integrator.spice | gm_bias, gm_core, cmfb, C_INT and its reset switch |
-| dac_unit, dac | netlist/dac_unit.spice, netlist/dac.spice | 15 thermometer units of C_u,eff = 100 fF a side, precharged to vdd or vss and dumped into the integrating node |
+| dac_unit, dac | netlist/dac_unit.spice, netlist/dac.spice | 15 units of C_u,eff = 100 fF a side, precharged to vdd or vss and dumped into the integrating node, selected by data-weighted averaging |
 | sar_cdac, comparator, residue_ota, nssar | netlist/*.spice | binary CDAC with an attenuating capacitor, StrongARM with a second pair for the integrated residue, inverter-based residue integrator between current-fed rails with its own common-mode loop |
 | bias_gen | netlist/bias_gen.spice | beta multiplier on res_high_po with start-up, mirrors, vmid divider, wake-up boost, pd clamps |
 | eupnix | netlist/eupnix.spice | the analog blocks, with the logic's signals as ports |
-| eupnix_ctrl | rtl/eupnix_ctrl.sv | phases, SAR, thermometer code, sample counter, clock gates |
+| eupnix_ctrl | rtl/eupnix_ctrl.sv | phases, SAR, the DAC units' rotating pointer, sample counter, clock gates |
 
 ## Layout
 
@@ -84,9 +84,51 @@ gm_core is placed by layout/gm_core.tcl from the kit's device generators in Magi
 
 The plot is made by layout/plot.py from the GDS of `make layout`.
 
+## Model
+
+model/loop.py steps the loop once a sample. With v the integrating node's differential voltage at the end of sampling, s the integrated residue, y the code and T the sample period:
+
+    v[n+1] = (1 - lambda) v[n] + w_in Q_in[n] + Q_DAC(y[n]) / C_sum
+    C_sum = C_node + C_DAC + C_top,   lambda = (C_DAC + C_top + G_node T) / C_sum
+    w_in = (13/16) / C_sum + (3/16) / (C_node + C_top),   Q_in = 2 T I(v_in)
+    y[n]: bit b is set when v[n] + s[n-1] + offset >= (sum of the steps already set) + step_b - step_3
+    s[n] = s[n-1] + g (v[n] - (sum of the set steps) + step_3)
+
+The charge of periods 1 to 3 arrives after the units have left the node, so it is shared with the node and the top plates alone (w_in). Q_DAC is the sum over the 15 units of each unit's charge precharged up or down, the units chosen as the logic chooses them. The front end's noise enters as seeded samples with the noise bench's input-referred density, and the DAC's and the sampling's kT/C as white noise of the in-band size that the noise bench prints. Every parameter comes from a block bench that the model's command runs at the same corner and seed through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with no cache:
+
+| Parameter | Block bench | Printed as |
+|---|---|---|
+| C_node, C_DAC, C_top, G_node | benches/model_caps.sp: the whole modulator held in its states, .ac at 100 kHz at the node | c_node_ff, c_dac_ff, c_top_ff, g_node_ns |
+| I(v_in) | benches/gm_lin.sp, outputs held at vmid | gm_curve.txt |
+| unit charge up and down over a whole sample | benches/dac_charge.sp | q_up_fc, q_dn_fc |
+| each unit's share of it | benches/model_dac_units.sp: 15 units, .ac, each with its own mismatch draw | unit1_ff to unit15_ff |
+| CDAC bit steps, comparator offset | benches/model_cdac.sp: bits switched on the floating top plates, then a ramp at the node | step3_mv to step0_mv, offset_mv |
+| residue gain g | benches/residue.sp, after its common mode has settled | residue_gain |
+| front-end noise, sampled kT/C | benches/noise.sp | noise_density.txt, irn_dac_uvrms, irn_samp_uvrms |
+
+Two parts of the quantizer are not measured: the comparator's residue pair is given the CDAC pair's weight (1, the two pairs are the same devices), and the comparator's own noise is left out; both stand in signoff/pending. The model has no clipping of the residue integrator or the node.
+
+model_sndr (model/model_sndr.py) prints sndr_db for a 400 mVpp sine at 2031.25 Hz (2.03 kHz, put on bin 208 of the 2^17 samples so that the Hann window holds it in three bins), after 1024 samples that are dropped. The signal is the 7 bins around the tone, and noise and distortion are every other bin from the third to 10 kHz. The DAC's mismatch is the run's own draw, before any correction. It also prints the SNDR against input level, from 0 to -70 dB against 400 mVpp, and dr_db: the input level at which the SNDR extrapolates to 0 dB, negated, from a line of slope one fitted to the levels at or below -20 dB, where noise sets it. dr_db is therefore the ratio of the 400 mVpp signal to the in-band noise and does not include distortion. For the record it prints the same seed's SNDR with the units selected in a fixed order (sndr_thermometer_db) and with the CDAC at its binary ratios (sndr_binary_cdac_db).
+
+dc_transfer runs the model beside its transients, without noise or mismatch as they have none, from the transient's reset state: released at the same sample, with the pointer where the logic left it, over the same 128 averaged samples, and prints model_error_pct_fs (row 7). Its model codes go into each run's model_codes.txt.
+
+tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it and the model's SNDR falls to 45.6 dB at tt (`signoff sim` of model_sndr on a patched copy).
+
 ## Logic in simulation
 
 The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that the mapped logic gives one valid a sample, codes that move and ready low. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
+
+The feedback DAC's units are rotated by data-weighted averaging, so their mismatch is shaped by 1 - z^-1. A pointer (0 to 14) selects the run of code units that starts at it, from period 8, and advances by the code, modulo 15, at the once-a-sample edge of period 15, after the units have been used; pd clears it. The mapped logic is 221 kit cells (142 before the rotation). dc_transfer reads every unit's precharge in its 128 averaged samples and prints the spread of their use counts (unit_use_spread_0 and _1, which must be 0 or 1).
+
+## Logic verification
+
+| Bench | What it runs | Figure |
+|---|---|---|
+| logic_bench | tests/logic/logic_bench.sv in Icarus around a behavioural model of the loop: every output at each half period against the phase table, SAR decisions against a known comparator sequence, the pointer and unit selection every sample and unit use over 128-sample windows, the reset, boost and ready counts, pd in each of the 16 periods with the clock running and stopped, and the clock gates | failures |
+| logic_reset | tests/logic/logic_reset.sv in Icarus: three copies from an all-unknown start (clock running, stopped low, stopped high), every output bit checked with pd high and for 40 samples after release | unknown_outputs |
+| flow | flow/run.sh: eupnix_ctrl through the stock OpenROAD flow in $FLOW_HOME (sky130hd) to a routed layout, then flow/figures.tcl times it at ss_n40C_1v60 and ff_n40C_1v95, each alone, with a 5% derate | setup_slack_ns, hold_slack_ns, violations |
+
+The flow's constraints (flow/constraint.sdc) take pd as launched by the host on clk, give the comparator 20 ns from its strobe to cmp, and ask every output to settle within a fifth of a period. violations counts routing DRC, antenna and slew and capacitance violations at both corners. The flow's `make lvs` fails as installed and is not run; its equivalence check fails on the kit's latch gate, which has no function in the Liberty, and is off. Nothing checks that cmpclk's gate switches only while clk_run is high, because OpenSTA infers no gating check on it; that rests on how the logic is built. The planted fault tests/faults/dwa_pointer.patch advances the pointer by code - 1, and the logic bench catches it.
 
 ## Sign-off
 
@@ -99,7 +141,11 @@ On a fresh machine of this project's kind, from the repository root:
     bash tools/install.sh && make run      # 24 samples at +100 mV and tt, printing the codes and their mean
     bash tools/install.sh && make check    # logic build, layout, unit tests, signoff on both configurations
     make crossed                           # block benches at the crossed corners, outside CI
+    make model_sweep                       # model_sndr over 20 seeds at tt and ss_hot, outside CI (model/sweep_results.md)
+    make correction                        # the DAC correction on the model, after model_sweep (model/correction_results.md)
+    make flow                              # eupnix_ctrl through the OpenROAD flow alone
     make plots RUN="..."                   # the datasheet's plots from build/signoff/eupnix; needs matplotlib, which CI does not install
+    make datasheet RUN="..."               # doc/datasheet_values.rst from the same run's spec/values.csv
 
 `make run` took 2.8 CPU minutes (and as long in wall time) on the machine of 2026-12-20's runs, and about 6 on an earlier one. `make check` is the command that CI runs (.ci/run).
 
