@@ -72,7 +72,11 @@ periods in which each control is high.
    * - 8
      - valid
      - The code is registered at the start of the period. The feedback DAC's
-       units are precharged to vdd or vss for the new code from period 8 to 13.
+       units are precharged to vdd or vss for the new code from period 8 to 13:
+       the run of code units that starts at a rotating pointer goes to one rail
+       and the rest to the other (data-weighted averaging). The pointer
+       advances by the code, modulo 15, at the end of period 15, and pd clears
+       it.
    * - 9 and 10
      - rs
      - The residue on the CDAC is sampled onto C_RS.

@@ -115,18 +115,34 @@ in signoff/pending.
      - The feedback DAC always selects the same units in the same order, so
        unit mismatch enters at the input unshaped.
      - breaks row (3) in the review's loop models
-     - Data-weighted averaging of the 15 units; decided with the model. The
-       kit's models that signoff loads give cap_mim_m3_1 a mismatch of 0.47%
-       over the square root of the area in um^2 (sw_mm_cmim), not the 2.8%
-       the review assumed, so a 100 fF unit draws about 0.07%.
-     - sndr (pending: the model is not built)
+     - Data-weighted averaging of the 15 units in eupnix_ctrl: the run of code
+       units from a pointer, selected in period 8; the pointer advances by the
+       code at the edge of period 15 and pd clears it. The kit's models that
+       signoff loads give cap_mim_m3_1 a mismatch of 0.47% over the square
+       root of the area in um^2 (sw_mm_cmim), not the 2.8% the review
+       assumed, and model_dac_units read 0.03 to 0.05% between units. Over 20
+       seeds (make model_sweep, model/sweep_results.md) the fixed order gave
+       71.44 to 77.37 dB at tt and 70.21 to 76.14 dB at ss_hot; with the
+       rotation, 72.62 to 77.54 and 71.80 to 76.14 dB. The seed that 90% of
+       the seeds reach or pass moved from 71.65 to 72.27 dB at ss_hot.
+     - logic_bench (pointer, selection, and use within one over 128
+       samples); dc_transfer's unit_use_spread (1 and 0 at tt); sndr; the
+       planted fault dwa_pointer
    * - C2
      - The CDAC's 2.9 fF units give quantizer level errors that neither the
        NS-SAR nor the leaky first integrator shapes.
      - breaks row (3) in the review's loop models
-     - Decided with the model (rotating unary cells or a smaller lambda). The
-       same mismatch figure as in C1 applies: about 0.41% for a 2.9 fF unit.
-     - sndr (pending)
+     - Decided with the model: over the same 20 seeds, 90% of the seeds reach
+       73.46 dB at tt and 72.27 dB at ss_hot, at least 6 dB above the row, so
+       the CDAC is left binary. The margin at ss_hot is 0.27 dB. With the
+       CDAC's steps at their binary ratios the same seeds give 76.31 to 77.57
+       dB at tt and 75.11 to 76.31 dB at ss_hot, which bounds what shaping the
+       level errors could add. A per-unit correction of the code under the
+       fixed unit order, where each unit marks one code level, recovered 77.0
+       to 77.3 dB at tt seeds 1 to 3 (make correction), the CDAC's level
+       errors included; under the rotation it adds nothing.
+     - sndr; make model_sweep (model/sweep_results.md); the planted fault
+       cdac_bit2_short
    * - C3
      - The residue OTA's output common mode had no level of its own and
        drifted toward 0.5 V at ss_cold, where the residue pair loses its
@@ -254,6 +270,19 @@ in signoff/pending.
        burst of codes 1 to 6 around sample 90, which the default step does
        not show; the input there sits at code 3 of 15.
      - possible limit cycle near the input range's end
-     - Not decided on transistors; xtrtol is not adopted. The model is to be
-       run at that input and corner.
-     - model (signoff/pending); Design failures, Simulation cost
+     - xtrtol is not adopted. The model at ff_hot (nominal block runs of
+       model_sndr) at -200 mV over 99,000 samples, with and without noise,
+       stayed at codes 1 to 5 with its 16-sample average within 0.12 code of
+       the mean, so the loop as modelled has no such burst; it is taken as the
+       looser step's.
+     - Design failures, Simulation cost
+   * - D4
+     - With mismatch, the noise bench's integrating node had no differential
+       level of its own, and seed 1's offset drove it toward a rail: the
+       front end read 77.5 uVrms at tt and 49.2 at ss_hot, and the model's
+       SNDR at that seed fell to 65.3 dB.
+     - a bench that misjudges rows (1) and (3) under mismatch
+     - A conductance that holds the level at DC alone, as the loop does; the
+       nominal figures are unchanged and seed 1 reads 19.76 uVrms at tt.
+     - noise; the sweep's front-end noise column, 19.07 to 20.13 uVrms at tt
+       and 22.32 to 23.22 at ss_hot over 20 seeds

@@ -387,3 +387,15 @@ Correction that cancelled the code
    Nelder-Mead drove every unit's term toward -1, which removes the code and
    its error together (36.9 dB after, from 64.3 dB). The cost is now the error
    against the signal in the same band.
+
+Model's block benches over the budget
+   The model's block benches cost 190 to 340 CPU s a run in the CI run of
+   commit ecb03f1, 143 CPU minutes over its 40 runs (20 of model_sndr, 16 of
+   the planted CDAC fault, 4 beside dc_transfer), and took the run to 445.5
+   CPU minutes. The residue bench is most of a run (74 CPU s at tt alone).
+   With a 0.2 ns step instead of 0.1 ns it ran 2.1 times faster (34.9 against
+   73.7 CPU s at tt, 48.5 against 76.9 at ss_cold), but residue_gain moved
+   from 0.9990 to 1.0072 at tt (0.9819 at ss_cold either way), so the step
+   stays (ngspice runs of the decks from that run's folders). This is the
+   fourth recorded attempt on the budget; ci_duration stays in
+   signoff/pending.

@@ -11,38 +11,44 @@ Eupnix is the recording channel of a duty-cycled sensor hub on SKY130: a second-
 
 ## Results
 
-Every row of the specification at the typical corner and at its worst corner. gm_core is simulated from its extracted layout in every bench that contains it, and every kit cell (switch drivers and the mapped logic) from the kit's extracted layout; the other blocks are schematics with junction areas and estimated wire loads. The model's rows are not built yet.
+Every row of the specification at the typical corner and at its worst corner, from the CI run of commit ecb03f1 named below. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown, power and the stability benches), and from the kit's plain netlist in the command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical | 35 to 90 % FS | 47.61 | | met |
-| function_corners | 35 to 90 % FS | 47.61 | 39.60 (ss_hot) | met |
+| function_typical | 35 to 90 % FS | 47.66 | | met |
+| function_corners | 35 to 90 % FS | 47.66 | 39.60 (ss_hot) | met |
 | (1) noise, 10 Hz to 10 kHz, estimate | at most 25 uVrms | 19.26 | 22.63 (ss_hot) | met |
 | (2) gm_linearity | at most 0.1 % | 0.0036 | 0.058 (ff_hot) | met |
 | (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.024 | met |
 | (2) gm_linearity_core, gm_core alone | at most 0.1 % | 0.0038 | 0.067 (ss_cold) | met |
-| (3) sndr, on the model | at least 66 dB | | | not built |
+| (3) sndr, model, 4 seeds at each corner | at least 66 dB | 72.62 to 77.10 | 71.80 (ss_hot, seed 2) | met |
 | (4) wakeup | at most 25 us | 21.52 | 22.30 (ss_cold, ff_hot) | met |
-| (5) pd_current, clock running | at most 2 uA | 0.321 | 0.495 (ff_hot) | met |
-| (6) active_power | at most 110 uW | 86.59 | | met |
-| (7) model_agreement | at most 0.3 % FS | | | not built |
+| (5) pd_current, clock running | at most 2 uA | 0.321 | 0.501 (ff_hot) | met |
+| (6) active_power | at most 110 uW | 89.33 | | met |
+| (7) model_agreement | at most 0.3 % FS | 0.049 | 0.098 (ss_cold, ss_hot, ff_hot) | met |
 | gm_loop_stability | at least 45 deg | 61.5 | 59.9 (ff_hot) | met |
 | cmfb_stability | at least 45 deg | 54.4 | 48.9 (ff_hot) | met |
 | ota_stability | at least 45 deg | 91.4 | 90.0 (ff_hot) | met |
 | ota_cm_stability (project row) | at least 45 deg | 108.6 | 82.8 (ff_hot) | met |
 | gm_wake_settling (project row) | at most 2 % | 0.42 | 1.65 (ss_cold) | met |
 | bias_startup | at most 5 us | 3.86 | 4.12 (ss_hot) | met |
-| logic_bench, logic_reset, flow rows | | | | not built |
-| pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0027 | 0.0128 (ff_hot at 27 C) | met |
-| dynamic_range, on the model (stretch) | at least 78 dB | | | not built |
+| logic_bench, failed checks | 0 | 0 | | met |
+| logic_reset, unknown outputs | 0 | 0 | | met |
+| flow_setup_slack | at least 0 ns | 1.659 | | met |
+| flow_hold_slack | at least 0 ns | 0.154 | | met |
+| flow_violations | 0 | 0 | | met |
+| pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
+| dynamic_range, model (stretch) | at least 78 dB | 77.49 | 75.91 (ss_hot) | not met |
 
-Runs: `signoff run signoff/eupnix.toml` on 2026-12-20 in the working tree at commit 030f749 (48.6 minutes and 368 CPU minutes on 8 cores; the verdict was SIGNOFF OPEN, every failing item in signoff/pending), for every row but the two below. After that run the stab_gm and stab_cmfb benches were moved to the shared margin script and rerun alone (`signoff sim signoff/eupnix.toml stab_gm --corner C`, and likewise stab_cmfb, at each corner), giving the same margins within 0.02 degrees. gm_linearity_core is from `signoff run signoff/gm_core.toml` (SIGNOFF PASS). The CI runs of commits 50cb96a and e74f6bf in a fresh clone with an empty HOME (`bash .ci/run`, exit 0) repeated every figure of this table exactly. The span is 41.70% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is taken over the four samples after the integrators are released (samples 12 to 15).
+Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power, 2.7 uW more than before the DAC's units were rotated, is taken over the four samples after the integrators are released (samples 12 to 15). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
 Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.999 at tt (0.982 to 1.004 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 2.7 us to spare.
 
-The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 100 fF DAC unit draws about 0.07% and a 2.9 fF CDAC unit about 0.41%. The model will take these from the fixed-seed runs.
+The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 100 fF DAC unit draws about 0.07% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md), 90% of the seeds reach 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
+
+A digital correction of the feedback DAC's units, a term for each unit added to the code and fitted by Nelder-Mead on one record and judged on another (model/correction.py, `make correction`, model/correction_results.md), raises tt seeds 1 to 3 from 72.1 to 76.9 dB to 77.0 to 77.3 dB with the units in a fixed order, because each unit then marks one code level and the fit takes up the CDAC's level errors as well. Under the rotation that the logic uses it changes nothing.
 
 Crossed corners, outside CI: `make crossed` runs each block's shortest bench where process, supply, temperature and the passives pull apart (slow and cold at 1.98 V, fast and hot at 1.62 V, fast with resistors and capacitors high, slow with them low), and keeps its table in corners/crossed_results.md. On 2026-12-20 every row held at all four (SIGNOFF PASS, 16 CPU minutes). The closest were gm_linearity at 0.073% and noise at 22.55 uVrms, both at ff_hot_rc_high, and cmfb_stability at 48.2 degrees at ff_hot_lv; C_u,eff spans 87.2 to 114.3 fF there.
 
@@ -112,7 +118,7 @@ model_sndr (model/model_sndr.py) prints sndr_db for a 400 mVpp sine at 2031.25 H
 
 dc_transfer runs the model beside its transients, without noise or mismatch as they have none, from the transient's reset state: released at the same sample, with the pointer where the logic left it, over the same 128 averaged samples, and prints model_error_pct_fs (row 7). Its model codes go into each run's model_codes.txt.
 
-tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it and the model's SNDR falls to 45.6 dB at tt (`signoff sim` of model_sndr on a patched copy).
+tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it, and in the CI run of commit ecb03f1 the model's SNDR fell to 44.79 to 46.13 dB over the four corners and four seeds.
 
 ## Logic in simulation
 
@@ -128,7 +134,7 @@ The feedback DAC's units are rotated by data-weighted averaging, so their mismat
 | logic_reset | tests/logic/logic_reset.sv in Icarus: three copies from an all-unknown start (clock running, stopped low, stopped high), every output bit checked with pd high and for 40 samples after release | unknown_outputs |
 | flow | flow/run.sh: eupnix_ctrl through the stock OpenROAD flow in $FLOW_HOME (sky130hd) to a routed layout, then flow/figures.tcl times it at ss_n40C_1v60 and ff_n40C_1v95, each alone, with a 5% derate | setup_slack_ns, hold_slack_ns, violations |
 
-The flow's constraints (flow/constraint.sdc) take pd as launched by the host on clk, give the comparator 20 ns from its strobe to cmp, and ask every output to settle within a fifth of a period. violations counts routing DRC, antenna and slew and capacitance violations at both corners. The flow's `make lvs` fails as installed and is not run; its equivalence check fails on the kit's latch gate, which has no function in the Liberty, and is off. Nothing checks that cmpclk's gate switches only while clk_run is high, because OpenSTA infers no gating check on it; that rests on how the logic is built. The planted fault tests/faults/dwa_pointer.patch advances the pointer by code - 1, and the logic bench catches it.
+The flow's constraints (flow/constraint.sdc) take pd as launched by the host on clk, give the comparator 20 ns from its strobe to cmp, and ask every output to settle within a fifth of a period. violations counts routing DRC, antenna and slew and capacitance violations at both corners. The flow's `make lvs` fails as installed and is not run; its equivalence check fails on the kit's latch gate, which has no function in the Liberty, and is off. Nothing checks that cmpclk's gate switches only while clk_run is high, because OpenSTA infers no gating check on it; that rests on how the logic is built. The planted fault tests/faults/dwa_pointer.patch advances the pointer by code - 1, and the logic bench catches it (61,925 failed checks in the same CI run).
 
 ## Sign-off
 
@@ -153,4 +159,4 @@ On a fresh machine of this project's kind, from the repository root:
 
 One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine, and pdown runs two samples with the clock and two after it stops, with a 1 ns step (233 CPU s a run at tt on the earlier machine). Rerun from the decks of the CI run of e74f6bf (kit cells and gm_core extracted) with the 12.2 ns step of the other decks, pdown took 141 to 152 CPU s a run and ipd_ua moved by up to 2% (0.486 against 0.495 uA at ff_hot); that alone would not meet the budget, so the finer step stays.
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release. In the CI run below its 8 runs of 145 samples came to about 210 CPU minutes, and they (33 to 35 minutes each, with twelve simulations sharing the 8 cores) set the wall time of the signoff run of eupnix (35.4 minutes). The pdown bench runs at each corner and again at 27 C for the stretch row, so tt and tt at 27 C, and ss_cold and ss_hot at 27 C, are the same simulation run twice. The CI runs in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20) took 37.7 minutes and 276.5 CPU minutes for commit e74f6bf, and 35.5 minutes and 258.6 CPU minutes for commit 9c61a6d, on this 8-core machine; .ci/run prints both times. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and both stand in signoff/pending.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes (10.9 to 11.4 CPU s a sample), the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault, which reruns row (3) at every corner and seed, and 15.4 beside dc_transfer), and the rest, mostly power and pdown with the larger mapped logic, about 89. One run of the model's block benches costs 190 to 340 CPU s with the other simulations sharing the cores, most of it in the residue bench's 0.1 ns steps. The earlier CI runs, before the model, took 276.5 CPU minutes and 37.7 minutes (commit e74f6bf) and 258.6 and 35.5 (commit 9c61a6d). The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the run would not finish in 120 minutes on 2 cores. The item stands in signoff/pending with its attempts.
