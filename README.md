@@ -153,7 +153,7 @@ On a fresh machine of this project's kind, from the repository root:
     make plots RUN="..."                   # the datasheet's plots from build/signoff/eupnix; needs matplotlib, which CI does not install
     make datasheet RUN="..."               # doc/datasheet_values.rst from the same run's spec/values.csv
 
-`make run` took 2.8 CPU minutes (and as long in wall time) on the machine of 2026-12-20's runs, and about 6 on an earlier one. `make check` is the command that CI runs (.ci/run).
+`make run` took 2.8 CPU minutes (and as long in wall time) on the machine of 2026-12-20's runs, and about 6 on an earlier one, before the model's block benches were added beside it; those took 3.7 CPU minutes at tt in dc_transfer of the CI run of commit ecb03f1. `make check` is the command that CI runs (.ci/run).
 
 ## Simulation cost
 
