@@ -83,7 +83,7 @@ def main(argv=None):
         run_folder = folder / f"input{index}"
         run_folder.mkdir(parents=True, exist_ok=True)
         runs.append(deck.write("dc_transfer", run_folder, header, netlist, {"vdiff": vdiff, "samples": samples}))
-    # the model's block benches run beside the transients, without noise or mismatch as they have none
+    # the model's block benches run once the transients end, without noise or mismatch as they have none
     block_runs = blocks.prepare(folder / "blocks", noise=False, mismatch=False)
     seconds = deck.run(*runs)
     block_seconds = deck.run(*block_runs.values())

@@ -24,8 +24,8 @@ in signoff/pending.
      - breaks a row
      - benches/gm_alone.sp measures gm_core alone with bench bias through a
        real impedance, outputs held at vmid.
-     - gm_linearity_core in signoff/gm_core.toml, on the schematic until the
-       layout exists (pending)
+     - gm_linearity_core in signoff/gm_core.toml, on the extracted layout
+       (SIGNOFF PASS in the CI runs of ecb03f1 and 9947cad)
    * - R2
      - The charge-sharing loss of 0.13 lowers the loop gain to 0.885; with 5 fF
        of switched-plate parasitics the span at ss_hot fell to 35.0% FS.
@@ -40,7 +40,8 @@ in signoff/pending.
      - pd clears every register asynchronously, and a kit latch gate
        (dlclkp) stops the clock at the port ahead of any buffer. The pdown
        bench runs the logic mapped to kit cells, clock running and stopped.
-     - pd_current, pd_current_27c; logic_reset (pending)
+     - pd_current, pd_current_27c; logic_reset (0 unknown outputs, CI run of
+       ecb03f1)
    * - R4
      - Five undegenerated signal-carrying devices a half gave 26 to 31 uVrms.
      - breaks row (1)
@@ -67,7 +68,8 @@ in signoff/pending.
      - costs margin
      - The model starts from the transient's reset state and averages the
        same sample indices.
-     - model_agreement (pending: the model is not built)
+     - model_agreement: 0.049% FS at tt, 0.098% at the other corners (CI run
+       of ecb03f1)
    * - R8
      - The planned whole-circuit runs could pass the CI time.
      - misses the CI target
@@ -92,7 +94,9 @@ in signoff/pending.
        .noise.
      - costs SNDR margin
      - Budget line raised to 8 uVrms and carried in the model.
-     - sndr, dynamic_range (pending: the model is not built)
+     - sndr (71.80 to 77.11 dB) and dynamic_range (75.91 to 77.49 dB, a
+       stretch row not met), CI run of ecb03f1; the model carries the DAC's
+       and the sampling's kT/C from the noise bench
    * - S1
      - The wake-up bench slept for 9.4 us only, so vmid and the integrating
        node's common mode kept their active levels and a slow wake-up from a
@@ -237,7 +241,9 @@ in signoff/pending.
        corners and both inputs: 1.31 to 1.43 times faster, but mean codes
        moved by up to 0.023 code and wake_us read 85.6 us at ff_hot, so it is
        not adopted (Design failures, Simulation cost). The CI runs of
-       e74f6bf and 9c61a6d took 276.5 and 258.6 CPU minutes on 8 cores.
+       e74f6bf and 9c61a6d took 276.5 and 258.6 CPU minutes on 8 cores; with
+       the model, ecb03f1 and 9947cad took 445.5 and 383.7, and a 0.2 ns step
+       in the residue bench was the fourth attempt, not adopted.
      - ci_duration (pending), README, Simulation cost
    * - C14
      - Documents disagreed with the project (wake-up window, Gm bench output
@@ -250,8 +256,9 @@ in signoff/pending.
    * - C15
      - signoff/pending had no row for the DAC mismatch correction.
      - incomplete list
-     - Listed as a part not built (dac_mismatch_correction).
-     - signoff/pending
+     - Listed as a part not built, then built: per-unit terms fitted by
+       Nelder-Mead on the model (model/correction.py).
+     - make correction (model/correction_results.md)
    * - D1
      - The tool notes merge capacitor units with m and mf, but the kit's
        cap_mim_m3_1 in signoff's models takes mult: mf gave one mismatch draw
