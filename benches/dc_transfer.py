@@ -23,6 +23,8 @@ BITS = ["code3", "code2", "code1", "code0"]
 SOURCE_NODES = ["sp", "sn", "xp", "xn"]
 UNITS = [f"up{unit}" for unit in range(1, 16)]
 CLOCK = 48.828125e-9
+# where a 1 ns analog edge from 0 crossed half the supply, plus the read bridge's delay
+CLOCK_EDGE = 0.51e-9
 
 
 def measure_run(folder, vdd, settle, averaged):
@@ -62,6 +64,19 @@ def unit_uses(columns, times, vdd):
     return uses
 
 
+def clock_stimulus(stop):
+    """d_source lines of the logic's clock, low at 0, rising at CLOCK_EDGE and every period after, until stop."""
+    lines = ["0 0s"]
+    edge = 0
+    while True:
+        time = CLOCK_EDGE + edge * CLOCK / 2
+        if time > stop:
+            break
+        lines.append(f"{time:.9e} {'1s' if edge % 2 == 0 else '0s'}")
+        edge += 1
+    return "\n".join(lines) + "\n"
+
+
 def model_codes(model, vdiff, codes, release_index):
     """The model's codes from the transient's reset state: released at the same sample, pointer where the logic left it."""
     pointer = int(np.sum(codes[:release_index])) % loop.UNITS
@@ -83,6 +98,7 @@ def main(argv=None):
         run_folder = folder / f"input{index}"
         run_folder.mkdir(parents=True, exist_ok=True)
         runs.append(deck.write("dc_transfer", run_folder, header, netlist, {"vdiff": vdiff, "samples": samples}))
+        (run_folder / "clock.txt").write_text(clock_stimulus(RELEASE + (samples + 1) * SAMPLE))
     # the model's block benches run once the transients end, without noise or mismatch as they have none
     block_runs = blocks.prepare(folder / "blocks", noise=False, mismatch=False)
     seconds = deck.run(*runs)
@@ -92,7 +108,7 @@ def main(argv=None):
     except blocks.BlockError as error:
         raise measure.MeasureError(f"model: {error}") from None
 
-    means, wakes, errors, model_errors = [], [], [], []
+    means, wakes, errors, model_errors, spreads = [], [], [], [], []
     for index, (vdiff, run) in enumerate(zip(args.inputs, runs)):
         codes, times, mean, wake, error, release, uses = measure_run(run.parent, vdd, SETTLE, args.averaged)
         means.append(mean)
@@ -103,6 +119,7 @@ def main(argv=None):
         print(f"mean_code_{index} = {mean:.4f}")
         print(f"input{index}: unit uses over {args.averaged} samples " + " ".join(str(use) for use in uses))
         print(f"unit_use_spread_{index} = {uses.max() - uses.min()}")
+        spreads.append(uses.max() - uses.min())
 
         release_index = int(round((release - RELEASE) / SAMPLE))
         if not 0 < release_index < SETTLE:
@@ -116,6 +133,7 @@ def main(argv=None):
         print(f"span_pct_fs = {(means[1] - means[0]) / measure.FULL_SCALE * 100:.3f}")
     print(f"wake_us = {max(wakes) * 1e6:.3f}")
     print(f"release_error_pct = {max(errors):.3f}")
+    print(f"unit_use_spread = {max(spreads)}")
     print(f"model_error_pct_fs = {max(model_errors):.3f}")
     print(f"lambda = {model.lam:.5f}")
     print(f"cpu_s_per_sample = {seconds / (samples * len(runs)):.3f}")

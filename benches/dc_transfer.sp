@@ -6,10 +6,13 @@ modulator at one dc input from power-down
 .param tstop={trelease + (samples + 1)*tsample}
 .csparam tstop={tstop}
 
-* supply and clock
+* supply
 vsupply vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
-rclock clock_source clk 50
+
+* clock straight into the logic as a digital source, written by dc_transfer.py
+* here clk reaches only the behavioural logic, and an analog pulse cost about 25 time points in every idle period
+aclock [clk] clock_source
+.model clock_source d_source(input_file="clock.txt")
 
 * power-down released after the operating point
 vpd pd_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 2n} 0)

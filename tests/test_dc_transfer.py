@@ -19,7 +19,7 @@ T = 781.25e-9
 POINTS = 16
 
 
-def record(codes, release_sample, source_offset):
+def record(codes, release_sample, source_offset, rotate=True):
     """A wrdata file of the run: bits, valid, ready, irst, four source nodes and the units' precharge, sixteen points a sample."""
     count = len(codes) * POINTS
     time = dc_transfer.RELEASE + np.arange(count) * T / POINTS
@@ -33,6 +33,8 @@ def record(codes, release_sample, source_offset):
     node = np.where(sample < release_sample + 1, 1.0 + source_offset, 1.0)
     # data-weighted averaging: the run of code units from a pointer that the code advances
     pointer = np.concatenate([[0], np.cumsum(codes[::POINTS])[:-1]]) % 15
+    if not rotate:
+        pointer[:] = 0
     start = pointer[sample]
     precharge = (phase >= 8) & (phase <= 13)
     units = [np.where(precharge & ((unit - start) % 15 < codes), VDD, 0.0) for unit in range(15)]
@@ -115,3 +117,56 @@ def test_set_params_replaces_once_and_refuses_missing():
     assert deck.set_params(lines, {"vdiff": -0.2})[1] == ".param tclk=48n vdiff=-0.2 samples=144"
     with pytest.raises(ValueError):
         deck.set_params(lines, {"vin": 0.1})
+
+
+def offset_model(offsets):
+    """A stand-in model that gives the record's codes with one code added every 1/offset samples, per input."""
+    def run(model, vin, pointer):
+        base = np.where(np.arange(len(vin)) % 2, 5, 4) + 7 * (vin[0] > 0)
+        offset = offsets[int(vin[0] > 0)]
+        every = int(round(1 / abs(offset)))
+        return base + np.sign(offset) * (np.arange(len(vin)) % every == 0)
+    return run
+
+
+@pytest.mark.parametrize("offsets, worst", [((0.25, -0.5), 0.5), ((-0.5, 0.25), 0.5), ((-0.25, 0.125), 0.25)])
+def test_model_error_takes_the_worst_input_in_either_direction(fake_runs, monkeypatch, capsys, offsets, worst):
+    monkeypatch.setattr(loop, "run", offset_model(offsets))
+    dc_transfer.main(["--averaged", "32"])
+    printed = figures(capsys.readouterr().out)
+    assert printed["model_mean_code_0"] == pytest.approx(4.5 + offsets[0])
+    assert printed["model_mean_code_1"] == pytest.approx(11.5 + offsets[1])
+    assert printed["model_error_pct_fs"] == pytest.approx(worst / measure.FULL_SCALE * 100, abs=1e-3)
+
+
+@pytest.mark.parametrize("rotated", [(True, False), (False, True)])
+def test_units_in_a_fixed_order_give_a_spread_above_one(fake_runs, monkeypatch, capsys, rotated):
+    def run(*decks):
+        for path, rotate in zip(decks, rotated):
+            final = [4, 5] if streams_input(path) < 0 else [11, 12]
+            codes = [8] * 8 + [final[k % 2] for k in range(40)]
+            np.savetxt(path.parent / "codes.txt", record(codes, 8, 0.05, rotate=rotate))
+        return 1.0
+
+    def streams_input(path):
+        return -0.2 if path.parent.name == "input0" else 0.2
+
+    monkeypatch.setattr(deck, "run", run)
+    dc_transfer.main(["--averaged", "32"])
+    printed = figures(capsys.readouterr().out)
+    # codes 4 and 5 from unit 0 every sample: units 0 to 3 in all 32, units 5 to 14 in none
+    assert printed[f"unit_use_spread_{rotated.index(False)}"] == 32
+    assert printed[f"unit_use_spread_{rotated.index(True)}"] <= 1
+    assert printed["unit_use_spread"] == 32
+
+
+def test_clock_stimulus_edges():
+    lines = dc_transfer.clock_stimulus(100e-9).splitlines()
+    times = [float(line.split()[0]) for line in lines]
+    states = [line.split()[1] for line in lines]
+    assert states == ["0s", "1s", "0s", "1s", "0s", "1s"]
+    assert times[1] == pytest.approx(0.51e-9)
+    # a rising edge every clock period, a falling edge half a period after each
+    assert times[3] - times[1] == pytest.approx(48.828125e-9)
+    assert times[2] - times[1] == pytest.approx(48.828125e-9 / 2)
+    assert times[-1] <= 100e-9
