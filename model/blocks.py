@@ -67,10 +67,24 @@ BENCHES = {
     "gm_lin": ["gm_dev_pct"],
     "residue": ["residue_gain", "lsb_mv"],
     "model_caps": ["c_node_ff", "g_node_ns", "c_dac_ff", "c_top_ff"],
-    "model_cdac": ["step3_mv", "step2_mv", "step1_mv", "step0_mv", "offset_mv"],
+    "model_cdac": ["step3_mv", "step2_mv", "step1_mv", "step0_mv", "offset_mv", "residue_weight"],
+    "comparator_noise": ["comparator_tint_ns", "comparator_noise_uvrms"],
     "model_dac_units": [f"unit{k}_ff" for k in range(1, 16)],
     "noise": ["irn_front_uvrms", "irn_dac_uvrms", "irn_samp_uvrms"],
 }
+
+
+def probe(netlist, ports=("dp", "dn", "op", "on")):
+    """The comparator's subcircuit from the netlist as comparator_probe, with its internal nodes as ports."""
+    text = Path(netlist).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+comparator\s+([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends\b[^\n]*", text)
+    if not match:
+        raise BlockError(f"{netlist}: no subcircuit comparator")
+    pins, body = " ".join(match[1].replace("\n+", " ").split()), match[2]
+    absent = [port for port in ports if not re.search(rf"(?m)^\s*[^*\s]\S*\s.*\b{port}\b", body)]
+    if absent:
+        raise BlockError(f"{netlist}: comparator has no node {', '.join(absent)}")
+    return f".subckt comparator_probe {pins} {' '.join(ports)}\n{body}.ends comparator_probe\n"
 
 
 def prepare(folder, noise=True, mismatch=True):
@@ -80,12 +94,14 @@ def prepare(folder, noise=True, mismatch=True):
     if mismatch:
         benches.append("model_dac_units")
     if noise:
-        benches.append("noise")
+        benches += ["noise", "comparator_noise"]
     runs = {}
     for bench in benches:
         run_folder = Path(folder) / bench
         run_folder.mkdir(parents=True, exist_ok=True)
         runs[bench] = deck.write(bench, run_folder, header, netlist)
+    if noise:
+        (runs["comparator_noise"].parent / "comparator_probe.spice").write_text(probe(netlist))
     return runs
 
 
@@ -115,6 +131,13 @@ def read(runs, shaping="dwa"):
     if np.any(steps <= 0):
         raise BlockError("model_cdac: a bit step has the wrong sign")
 
+    comparator_noise = 0.0
+    if "comparator_noise" in results:
+        found = results["comparator_noise"]
+        if found["comparator_tint_ns"] <= 0 or found["comparator_noise_uvrms"] <= 0:
+            raise BlockError("comparator_noise: a preamp time or a noise that is not positive")
+        comparator_noise = found["comparator_noise_uvrms"] * 1e-6
+
     noise_psd, sampled = (), 0.0
     if "noise" in results:
         frequency, density = named_table(folder["noise"] / "noise_density.txt", "density_nv")
@@ -127,7 +150,9 @@ def read(runs, shaping="dwa"):
         g_node=caps["g_node_ns"] * 1e-9,
         q_up=q_up, q_dn=q_dn, steps=steps,
         residue_gain=results["residue"]["residue_gain"],
+        residue_weight=cdac["residue_weight"],
         offset=cdac["offset_mv"] * 1e-3,
+        comparator_noise=comparator_noise,
         noise_psd=noise_psd, sampled_noise=sampled, shaping=shaping,
         extra={f"{bench}.{name}": value for bench, found in results.items() for name, value in found.items()},
     )

@@ -52,6 +52,8 @@ def main(argv=None):
     units = np.asarray(model.q_up) / np.mean(model.q_up)
     print(f"unit_sigma_pct = {100 * np.std(units):.4f}")
     print(f"irn_front_uvrms = {model.extra['noise.irn_front_uvrms']:.3f}")
+    print(f"residue_weight = {model.residue_weight:.4f}")
+    print(f"comparator_noise_uvrms = {model.comparator_noise * 1e6:.1f}")
     steps = np.asarray(model.steps) / model.steps[3]
     print("cdac steps against bit 0: " + " ".join(f"{step:.4f}" for step in steps))
 
