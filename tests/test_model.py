@@ -107,6 +107,90 @@ def test_figure_printed_twice_fails(tmp_path):
         blocks.figures(log, ["residue_gain", "lsb_mv"])
 
 
+@pytest.mark.parametrize("bench, name", [("model_cdac", "residue_weight"), ("comparator_noise", "comparator_noise_uvrms"),
+                                         ("comparator_noise", "comparator_tint_ns")])
+def test_missing_quantizer_figure_fails(tmp_path, bench, name):
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{other} = 1.0\n" for other in blocks.BENCHES[bench] if other != name))
+    with pytest.raises(blocks.BlockError, match=name):
+        blocks.figures(log, blocks.BENCHES[bench])
+
+
+@pytest.mark.parametrize("bench, case, name", [("model_cdac", "model_cdac_weight_garbled.log", "residue_weight"),
+                                               ("comparator_noise", "comparator_noise_garbled.log", "comparator_noise_uvrms")])
+def test_garbled_quantizer_figure_fails(tmp_path, bench, case, name):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / case).read_text())
+    with pytest.raises(blocks.BlockError, match=name):
+        blocks.figures(log, blocks.BENCHES[bench])
+
+
+@pytest.mark.parametrize("bench, name", [("model_cdac", "residue_weight"), ("comparator_noise", "comparator_noise_uvrms")])
+def test_quantizer_figure_printed_twice_fails(tmp_path, bench, name):
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"{other} = 1.0\n" for other in blocks.BENCHES[bench]) + f"{name} = 0.5\n")
+    with pytest.raises(blocks.BlockError, match=f"{name} printed twice"):
+        blocks.figures(log, blocks.BENCHES[bench])
+
+
+def test_probe_exposes_the_comparator_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nr1 a b 1k\n.ends other\n"
+                       ".subckt comparator inp inn clk out vdd vss\n"
+                       "xin1p dp inp tail vss nfet\nxin1n dn inn tail vss nfet\n"
+                       "xlnp on op dp vss nfet\nxlnn op on dn vss nfet\n.ends comparator\n")
+    text = blocks.probe(netlist)
+    assert text.splitlines()[0] == ".subckt comparator_probe inp inn clk out vdd vss dp dn op on"
+    assert text.rstrip().endswith(".ends comparator_probe")
+    assert "r1 a b" not in text
+
+    netlist.write_text(".subckt comparator inp inn clk out vdd vss\nxin1p dp inp tail vss nfet\n.ends comparator\n")
+    with pytest.raises(blocks.BlockError, match="dn, op, on"):
+        blocks.probe(netlist)
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(blocks.BlockError, match="no subcircuit comparator"):
+        blocks.probe(netlist)
+
+
+def sine_record(count=2 ** 16, bins=104, amplitude=5.0):
+    frequency = bins / (count * loop.SAMPLE)
+    return frequency, amplitude * np.sin(2 * np.pi * frequency * (np.arange(count + 1024) + 0.5) * loop.SAMPLE)
+
+
+def test_residue_weight_sets_the_noise_shaping():
+    # the NS-SAR's own NTF is (1 - z^-1) / (1 - (1 - w) z^-1), which in band is w times larger than at w = 1,
+    # so halving the weight costs 6 dB and a dead pair leaves a first-order loop
+    frequency, u = sine_record()
+
+    def sndr(weight):
+        model = ideal()
+        model.residue_weight = weight
+        return spectrum.sndr_db(loop.run(model, u)[1024:], FS, frequency, loop.BAND)
+
+    full = sndr(1.0)
+    assert full - sndr(0.5) == pytest.approx(6.0, abs=1.5)
+    assert sndr(0.0) < full - 20
+
+
+def test_comparator_noise_is_seeded_and_sized():
+    frequency, u = sine_record()
+    model = ideal()
+    model.comparator_noise = 0.5
+    codes = loop.run(model, u, seed=3)
+    assert np.array_equal(codes, loop.run(model, u, seed=3))
+    assert not np.array_equal(codes, loop.run(model, u, seed=4))
+    model.comparator_noise = 0.25
+    assert not np.array_equal(codes, loop.run(model, u, seed=3))
+
+    # noise at the decisions is shaped as the quantization error is: half a code step rms beside the
+    # step's uniform error of 1/12 code^2 gives four times the in-band noise, 6 dB
+    model.comparator_noise = 0.0
+    quiet = spectrum.sndr_db(loop.run(model, u, seed=3)[1024:], FS, frequency, loop.BAND)
+    model.comparator_noise = 0.5
+    noisy = spectrum.sndr_db(codes[1024:], FS, frequency, loop.BAND)
+    assert quiet - noisy == pytest.approx(6.0, abs=1.5)
+
+
 def test_missing_curve_fails(tmp_path):
     with pytest.raises(blocks.BlockError, match="not written"):
         blocks.table(tmp_path / "gm_curve.txt", 2)
