@@ -13,12 +13,13 @@ xib_gm_standin ib_gm ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.
 xib_cmfb_standin ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrating node: zero while the steps are taken, -30 mV for the first residue, a differential ramp
-* from -48 to +48 mV at 1.4 mV a comparator period, +60 mV for the second residue, and the same ramp again
+* from -96 to +96 mV at 2.9 mV a comparator period, +60 mV for the second residue, and the same ramp again
+* the ramps cover a comparator offset and a residue integrator offset of up to 30 mV each with both residues
 * the second ramp starts a whole number of comparator periods after the first, so both see the same levels
 einp_cm inp_cm 0 vmid 0 1
 einn_cm inn_cm 0 vmid 0 1
-vinp_src inp_src inp_cm pwl(0 0 400n 0 401n -15m 700n -15m 720n -24m 4000n 24m 4010n 30m 4290n 30m 4310n -24m 4333.281n -24m 7613.281n 24m)
-vinn_src inn_src inn_cm pwl(0 0 400n 0 401n 15m 700n 15m 720n 24m 4000n -24m 4010n -30m 4290n -30m 4310n 24m 4333.281n 24m 7613.281n -24m)
+vinp_src inp_src inp_cm pwl(0 0 400n 0 401n -15m 700n -15m 720n -48m 4000n 48m 4010n 30m 4290n 30m 4310n -48m 4333.281n -48m 7613.281n 48m)
+vinn_src inn_src inn_cm pwl(0 0 400n 0 401n 15m 700n 15m 720n 48m 4000n -48m 4010n -30m 4290n -30m 4310n 48m 4333.281n 48m 7613.281n -48m)
 rinp inp_src vinp 2k
 rinn inn_src vinn 2k
 
@@ -36,7 +37,10 @@ vb0 b0 0 pwl(0 0 150n 0 151n {vdd} 400n {vdd} 401n 0)
 vb1 b1 0 pwl(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0)
 vb2 b2 0 pwl(0 0 250n 0 251n {vdd} 400n {vdd} 401n 0)
 vb3 b3 0 pwl(0 {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd})
-vcmpclk cmpclk 0 pulse(0 {vdd} 744.414n 1n 1n 23.414n 48.828125n)
+* comparator clock during the ramps alone, as the logic stops it while a residue is shared and integrated
+vclkrun clkrun 0 pulse(0 {vdd} 744.414n 1n 1n 23.414n 48.828125n)
+vclkgate clkgate 0 pwl(0 0 710n 0 711n {vdd} 4000n {vdd} 4001n 0 4340n 0 4341n {vdd})
+bcmpclk cmpclk 0 v = v(clkrun) * v(clkgate) / v(vdd)
 
 * DUT
 xdut vinp vinn samp b3 b2 b1 b0 cmpclk rs integ rsttop irst cmp vmid ib pd vdd vss nssar
@@ -86,8 +90,8 @@ let trip_a = (vin_a + vin_a0) / 2
 let trip_b = (vin_b + vin_b0) / 2
 
 * the decision is v + weight * s + offset >= trial, so the trip moves by -weight for each volt of s
-* a ramp whose first decision is already 1 has no trip on it and prints no figure
-if edge_a > first_edge and edge_b > 4400n
+* a ramp whose first decision is already 1, or that never decides 1, has no trip on it and prints no figure
+if edge_a > first_edge and edge_a < 4000n and edge_b > 4400n and edge_b < 7613n
   let residue_weight = -(trip_b - trip_a) / (int_b - int_a)
   let offset_mv = -1000 * (trip_a + residue_weight * int_a)
   print residue_weight offset_mv
