@@ -344,6 +344,51 @@ Merged capacitor units with too much mismatch
    (1.42 fF against 0.131 fF). Units that always switch together are one
    instance with m = mult = N (0.144 fF over the same seeds).
 
+Residue bench held at a fixed 0.1 ns step
+   The residue bench took 95 to 140 CPU s a run at its 0.1 ns step, which
+   ngspice also used as the largest step, and was most of each run of the
+   model's block benches. It was run at the four corners with that step,
+   with a 0.05 ns step as the reference, and with ``.option trtol=1`` and
+   steps of up to 1 ns (``tran 0.1n 4687.5n 0 1n``). The last ran 4.5 to 6
+   times faster than the 0.1 ns step, read residue_gain within 0.19% of the
+   reference at every corner (the 0.1 ns step was up to 0.21% off), and
+   gave the same decisions and lsb_mv. cmp_delay_ns read up to 5% shorter
+   and power_uw 1.7% higher at ff_hot; no row reads either. The bench now
+   runs at trtol = 1 with steps of up to 1 ns. Runs: ``signoff sim
+   signoff/eupnix.toml residue --corner C`` at each corner on the circuit
+   of commit 2e3a2f2 (2026-12-20), then ngspice runs of the run.sp it
+   wrote with the step alone changed, three at a time on the shared
+   8-core machine. Gain is residue_gain, drift the common mode's drift in
+   mV a sample, cm off its offset from the top plates in mV, and failed
+   the comparator checks that failed:
+
+   ======= ============= ====== ======== ====== ====== ====== ======== ======== ====== =====
+   corner  step          gain   vs ref % lsb_mv drift  cm off delay ns power uW failed CPU s
+   ======= ============= ====== ======== ====== ====== ====== ======== ======== ====== =====
+   tt      0.05 ns       0.9985 ref      25.109 +0.020 -0.42  4.03     4.92     0      238
+           0.1 ns        0.9963 -0.21    25.109 -0.004 -0.55  4.03     4.92     0      126
+           trtol 1, 1 ns 0.9980 -0.05    25.109 +0.017 -0.43  3.92     4.93     0      21
+   ss_cold 0.05 ns       0.9835 ref      22.744 -0.069 -7.93  7.18     3.46     0      241
+           0.1 ns        0.9815 -0.20    22.744 -0.073 -7.93  7.21     3.46     0      140
+           trtol 1, 1 ns 0.9836 +0.01    22.744 -0.069 -7.92  6.81     3.45     0      23
+   ss_hot  0.05 ns       0.9866 ref      22.741 +0.007 +0.26  4.71     4.34     0      233
+           0.1 ns        0.9865 -0.01    22.740 +0.005 +0.24  4.72     4.34     0      101
+           trtol 1, 1 ns 0.9866 +0.00    22.741 +0.010 +0.26  4.65     4.34     0      21
+   ff_hot  0.05 ns       1.0043 ref      27.376 -0.006 +8.96  2.49     7.31     0      229
+           0.1 ns        1.0026 -0.17    27.376 -0.015 +8.70  2.48     7.34     0      95
+           trtol 1, 1 ns 1.0062 +0.19    27.376 +0.002 +8.81  2.37     7.44     0      23
+   ======= ============= ====== ======== ====== ====== ====== ======== ======== ====== =====
+
+Coarser steps in the comparator's ramps rejected
+   model_cdac, with the residue weight's second ramp, took 63 CPU s at tt
+   against 25 s before. Steps of up to 1 ns cut that to 50 s, and of up to
+   2 ns to 46 s, but the comparator's decisions moved: the trip of the
+   first ramp moved by four 1.43 mV steps and offset_mv read 5.7 mV at
+   2 ns against -0.10 mV, and trtol = 1 with 2 ns steps read 3.4 mV. The
+   bench's 0.5 ns step gave the same trips as a 0.25 ns step, and stays
+   (ngspice runs of the bench at tt, written from the corner header of the
+   residue runs above).
+
 Loop model
 ----------
 
@@ -399,3 +444,35 @@ Model's block benches over the budget
    stays (ngspice runs of the decks from that run's folders). This is the
    fourth recorded attempt on the budget; ci_duration stays in
    signoff/pending.
+
+Comparator's preamp phase read at regeneration
+   The first comparator noise bench ended the preamp phase when the latch's
+   nmos reached their threshold against op and on. op and on fall with dp
+   and dn as soon as those devices conduct, so their overdrive stayed about
+   80 mV short of the threshold and the bench found the phase's end at the
+   regeneration, 6.0 ns after the clock edge at tt against about 1.5 ns,
+   with dp and dn at 0.34 V halfway and the input pairs near triode. The
+   phase now ends when dp and dn have fallen from vdd by the nmos'
+   threshold (1.53 ns, 1.53 V halfway at tt).
+
+Noise vectors dropped by the transient's save list
+   In the comparator noise bench the transient's save list also held for
+   the noise analysis that followed, whose plots then had neither
+   inoise_spectrum nor inoise_total. The control block clears the list
+   (``delete all``) before the noise analysis.
+
+Residue weight from a ramp that missed its trip
+   The first weight bench ramped the node over +/-48 mV after residues of
+   -30 and +30 mV, with the comparator clocked throughout. Over the four
+   seeds at tt (`signoff sim` of model_sndr) seed 3 never decided 1 on the
+   first ramp, whose trip lay above 48 mV: the comparator's offset at zero
+   residue was -21 mV and the residue integrator's own offset held its
+   output 16 mV low. The first decision of 1 came after the ramp, at the
+   +60 mV of the second residue, and the bench printed a weight of 1.41.
+   The decisions during the second residue's sharing and integration also
+   kicked the floating top plates, which left seed 3's integrated step at
+   37 mV (55.5 mV with the comparator stopped). The comparator is now clocked during the ramps alone, as
+   the logic clocks it, the ramps run from -96 to +96 mV, and a ramp whose
+   first decision of 1 lies outside it prints no weight. The same draws
+   then read 1.033, 0.919 and 0.979 (ngspice runs of the bench with those
+   runs' headers).

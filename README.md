@@ -97,10 +97,10 @@ model/loop.py steps the loop once a sample. With v the integrating node's differ
     v[n+1] = (1 - lambda) v[n] + w_in Q_in[n] + Q_DAC(y[n]) / C_sum
     C_sum = C_node + C_DAC + C_top,   lambda = (C_DAC + C_top + G_node T) / C_sum
     w_in = (13/16) / C_sum + (3/16) / (C_node + C_top),   Q_in = 2 T I(v_in)
-    y[n]: bit b is set when v[n] + s[n-1] + offset >= (sum of the steps already set) + step_b - step_3
+    y[n]: bit b is set when v[n] + w s[n-1] + offset + e[n,b] >= (sum of the steps already set) + step_b - step_3
     s[n] = s[n-1] + g (v[n] - (sum of the set steps) + step_3)
 
-The charge of periods 1 to 3 arrives after the units have left the node, so it is shared with the node and the top plates alone (w_in). Q_DAC is the sum over the 15 units of each unit's charge precharged up or down, the units chosen as the logic chooses them. The front end's noise enters as seeded samples with the noise bench's input-referred density, and the DAC's and the sampling's kT/C as white noise of the in-band size that the noise bench prints. Every parameter comes from a block bench that the model's command runs at the same corner and seed through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with no cache:
+The charge of periods 1 to 3 arrives after the units have left the node, so it is shared with the node and the top plates alone (w_in). Q_DAC is the sum over the 15 units of each unit's charge precharged up or down, the units chosen as the logic chooses them. w is the weight of the comparator's residue pair against its CDAC pair, and e[n,b] the comparator's noise at each of the four decisions, drawn from the run's seed with the rms that the comparator noise bench prints. The front end's noise enters as seeded samples with the noise bench's input-referred density, and the DAC's and the sampling's kT/C as white noise of the in-band size that the noise bench prints. Every parameter comes from a block bench that the model's command runs at the same corner and seed through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with no cache:
 
 | Parameter | Block bench | Printed as |
 |---|---|---|
@@ -108,17 +108,29 @@ The charge of periods 1 to 3 arrives after the units have left the node, so it i
 | I(v_in) | benches/gm_lin.sp, outputs held at vmid | gm_curve.txt |
 | unit charge up and down over a whole sample | benches/dac_charge.sp | q_up_fc, q_dn_fc |
 | each unit's share of it | benches/model_dac_units.sp: 15 units, .ac, each with its own mismatch draw | unit1_ff to unit15_ff |
-| CDAC bit steps, comparator offset | benches/model_cdac.sp: bits switched on the floating top plates, then a ramp at the node | step3_mv to step0_mv, offset_mv |
+| CDAC bit steps, comparator offset, residue pair's weight w | benches/model_cdac.sp: bits switched on the floating top plates, then two ramps at the node, one after each of two residues has been integrated | step3_mv to step0_mv, offset_mv, residue_weight |
 | residue gain g | benches/residue.sp, after its common mode has settled | residue_gain |
 | front-end noise, sampled kT/C | benches/noise.sp | noise_density.txt, irn_dac_uvrms, irn_samp_uvrms |
+| comparator noise, rms at the top plates | benches/comparator_noise.sp: .noise of the comparator held in its preamp phase, with model_sndr's noise alone | comparator_tint_ns, comparator_noise_uvrms |
 
-Two parts of the quantizer are not measured: the comparator's residue pair is given the CDAC pair's weight (1, the two pairs are the same devices), and the comparator's own noise is left out; both stand in signoff/pending. The model has no clipping of the residue integrator or the node.
+The residue pair's weight is measured through the quantizer's own switches. With the bits at 1000, so that the top plates hold the node, a residue of -30 mV and then one of +60 mV is sampled, shared and integrated with the logic's phase lengths, and after each the node is ramped from -96 to +96 mV at 2.9 mV a comparator period, with the comparator clocked during the ramps alone. The trip on each ramp is taken halfway between the last decision of 0 and the first of 1, with the integrated residue s read 5 ns before that decision. w is the trip's shift over the change of s, negated, and the offset is the trip at s = 0, negated. One ramp step over the 53 to 60 mV between the two residues reads w to within about 5%, which moves the in-band noise by less than 0.5 dB. In scratch copies of the deck at tt (ngspice, with the header and cells that `signoff sim` of the residue bench wrote, commit 681f326), the residue pair's gates on vmid read w = 0.000 and the pair crossed read -1.005, against 1.005 as drawn.
+
+The comparator's noise comes from .noise of a copy of the comparator with dp, dn, op and on brought out as ports (the model's command writes it from $SIGNOFF_NETLIST), held in its preamp phase: clock high, dp and dn held by noiseless 1 mS conductances at the level that they pass halfway through the phase, op and on at vdd. The residue pair is driven by the residue integrator held in reset, so that the integrator's noise reaches the top plates through the pair. The phase's length T_int runs from the clock edge until dp and dn have fallen from vdd by the threshold of the latch's nmos, from a transient of the unaltered comparator in the same deck. The input-referred noise is integrated from 10 Hz to 1/(2 T_int), the noise bandwidth of an integrator of length T_int, and enters the model as independent samples at each of the four decisions. At tt the four input devices give 0.94 mV of the 1.01 mV and the residue integrator 0.37 mV, and flicker noise is less than 0.2% of the power (the deck's .noise with each device's part printed). Nominal runs at each corner (`signoff sim signoff/eupnix.toml model_sndr --corner C --samples 0`, commit 681f326, 2026-12-20) give the figures below, the quantizer's from its schematic and sndr_db from the model:
+
+| Corner | residue_weight | offset_mv | comparator_tint_ns | comparator_noise_uvrms | sndr_db |
+|---|---|---|---|---|---|
+| tt | 0.989 | +0.11 | 1.53 | 1015 | 77.67 |
+| ss_cold | 1.003 | -0.52 | 2.68 | 772 | 77.54 |
+| ss_hot | 0.999 | +0.08 | 1.74 | 1147 | 76.06 |
+| ff_hot | 0.955 | -1.31 | 0.81 | 1351 | 76.68 |
+
+The worst comparator noise is 1351 uVrms at ff_hot, where T_int is shortest, and the lowest weight 0.955, also at ff_hot, one ramp step below the others. The model rerun from the ss_hot run's block logs reads 75.99 dB with the comparator noise left out, against 76.06 dB, a change within the spread between seeds; with the front end's noise removed it reads 84.43 dB without the comparator noise, 84.16 dB with it and 55.31 dB with w = 0. With mismatch at tt, the comparator noise is 957 to 1088 uVrms over seeds 1 to 4 (the block decks of a `signoff sim` run of model_sndr with four seeds, stopped after them), and w reads 1.033, 0.919 and 0.979 for seeds 1 to 3, whose offsets at s = 0 are -9.8, +24.5 and -20.7 mV (ngspice runs of this model_cdac deck with those runs' headers). The model has no clipping of the residue integrator or the node.
 
 model_sndr (model/model_sndr.py) prints sndr_db for a 400 mVpp sine at 2031.25 Hz (2.03 kHz, put on bin 208 of the 2^17 samples so that the Hann window holds it in three bins), after 1024 samples that are dropped. The signal is the 7 bins around the tone, and noise and distortion are every other bin from the third to 10 kHz. The DAC's mismatch is the run's own draw, before any correction. It also prints the SNDR against input level, from 0 to -70 dB against 400 mVpp, and dr_db: the input level at which the SNDR extrapolates to 0 dB, negated, from a line of slope one fitted to the levels at or below -20 dB, where noise sets it. dr_db is therefore the ratio of the 400 mVpp signal to the in-band noise and does not include distortion. For the record it prints the same seed's SNDR with the units selected in a fixed order (sndr_thermometer_db) and with the CDAC at its binary ratios (sndr_binary_cdac_db).
 
 dc_transfer runs the model beside its transients, without noise or mismatch as they have none, from the transient's reset state: released at the same sample, with the pointer where the logic left it, over the same 128 averaged samples, and prints model_error_pct_fs (row 7). Its model codes go into each run's model_codes.txt.
 
-tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it, and in the CI run of commit ecb03f1 the model's SNDR fell to 44.79 to 46.13 dB over the four corners and four seeds.
+tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; the residue weight against the 6 dB that halving it costs in band, where the NS-SAR's own NTF is (1 - z^-1) / (1 - (1 - w) z^-1), and against a first-order loop without it; the comparator noise against the 6 dB that half a code step rms costs beside the step's own 1/12 code^2, and its draw from the seed; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it, and in the CI run of commit ecb03f1 the model's SNDR fell to 44.79 to 46.13 dB over the four corners and four seeds.
 
 ## Logic in simulation
 
