@@ -152,6 +152,48 @@ def test_probe_exposes_the_comparator_nodes(tmp_path):
         blocks.probe(netlist)
 
 
+def block_runs(folder, extra=None):
+    """Run folders of every block bench with plain figures, and the two files that gm_lin and noise write."""
+    values = {"q_up_fc": -180.0, "q_dn_fc": 180.0, "gm_dev_pct": 0.01, "residue_gain": 0.99, "lsb_mv": 25.0,
+              "c_node_ff": 14000.0, "g_node_ns": 1.0, "c_dac_ff": 1500.0, "c_top_ff": 420.0,
+              "step3_mv": 200.0, "step2_mv": 100.0, "step1_mv": 50.0, "step0_mv": 25.0, "offset_mv": 2.0,
+              "residue_weight": -0.97, "comparator_tint_ns": 1.5, "comparator_noise_uvrms": 1200.0,
+              "irn_front_uvrms": 19.0, "irn_dac_uvrms": 3.0, "irn_samp_uvrms": 1.8}
+    values.update(extra or {})
+    runs = {}
+    for bench, names in blocks.BENCHES.items():
+        if bench == "model_dac_units":
+            continue
+        run = folder / bench / "run.sp"
+        run.parent.mkdir(parents=True)
+        run.with_suffix(".log").write_text("".join(f"{name} = {values[name]}\n" for name in names))
+        runs[bench] = run
+    vin = np.linspace(-0.2, 0.2, 5)
+    np.savetxt(folder / "gm_lin" / "gm_curve.txt", np.column_stack([vin, vin, vin, vin * 4e-6]))
+    (folder / "noise" / "noise_density.txt").write_text("frequency_hz density_nv\n10 300\n1000 60\n1e5 50\n")
+    return runs
+
+
+def test_read_gives_the_quantizer_figures_to_the_loop(tmp_path):
+    model = blocks.read(block_runs(tmp_path))
+    assert model.residue_weight == -0.97
+    assert model.comparator_noise == pytest.approx(1.2e-3)
+    assert model.offset == pytest.approx(2e-3)
+
+
+def test_read_without_the_noise_benches_leaves_the_comparator_quiet(tmp_path):
+    runs = block_runs(tmp_path)
+    del runs["noise"], runs["comparator_noise"]
+    model = blocks.read(runs)
+    assert model.comparator_noise == 0.0
+    assert model.residue_weight == -0.97
+
+
+def test_read_refuses_a_comparator_noise_that_is_not_positive(tmp_path):
+    with pytest.raises(blocks.BlockError, match="comparator_noise"):
+        blocks.read(block_runs(tmp_path, {"comparator_noise_uvrms": -5.0}))
+
+
 def sine_record(count=2 ** 16, bins=104, amplitude=5.0):
     frequency = bins / (count * loop.SAMPLE)
     return frequency, amplitude * np.sin(2 * np.pi * frequency * (np.arange(count + 1024) + 0.5) * loop.SAMPLE)
