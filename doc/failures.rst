@@ -381,13 +381,14 @@ Residue bench held at a fixed 0.1 ns step
 
 Coarser steps in the comparator's ramps rejected
    model_cdac, with the residue weight's second ramp, took 63 CPU s at tt
-   against 25 s before. Steps of up to 1 ns cut that to 50 s, and of up to
-   2 ns to 46 s, but the comparator's decisions moved: the trip of the
-   first ramp moved by four 1.43 mV steps and offset_mv read 5.7 mV at
-   2 ns against -0.10 mV, and trtol = 1 with 2 ns steps read 3.4 mV. The
-   bench's 0.5 ns step gave the same trips as a 0.25 ns step, and stays
-   (ngspice runs of the bench at tt, written from the corner header of the
-   residue runs above).
+   against 25 s before. In its first form, with ramps of +/-48 mV in
+   1.43 mV steps, steps of up to 1 ns cut that to 50 s and of up to 2 ns to
+   46 s, but the comparator's decisions moved: at 2 ns the first ramp's
+   trip moved by four of its steps and offset_mv read 5.7 mV against
+   -0.10 mV, and trtol = 1 with 2 ns steps read 3.4 mV. The bench's 0.5 ns
+   step gave the same trips as a 0.25 ns step, and stays (ngspice runs of
+   the bench at tt with the corner header and cells of the residue runs
+   above, three at a time on the shared machine).
 
 Loop model
 ----------
