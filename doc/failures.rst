@@ -344,6 +344,68 @@ Merged capacitor units with too much mismatch
    (1.42 fF against 0.131 fF). Units that always switch together are one
    instance with m = mult = N (0.144 fF over the same seeds).
 
+Whole-circuit transient bound by its events, not by step control
+   The deck of dc_point at tt (``signoff sim signoff/eupnix.toml dc_point
+   --corner tt``, 2026-12-20 and 21, commit 39f4bd8, gm_core extracted, the
+   kit cells from their netlist and the other blocks as schematics) was copied
+   and rerun by hand with ngspice, 25 samples at +100 mV. It took 17,687 time
+   points (13,365 accepted, 3,978 rejected) and 71,950 Newton iterations, and
+   device loading was 77% of the analysis time. A sample after the
+   integrators' release has 540 accepted points. The four decision periods
+   hold 55% of them, 32.5% in the comparator's strobe half and 23% after the
+   bit change on the rising edge. The comparator's current-limited feet make a
+   decision slow (3.1 ns in the one traced), and its internal nodes (dp, dn,
+   op, on, the feet and the latch) are still slewing by 200 to 400 mV for the
+   next 17 ns, so each decision costs about 44 points. The other seven event
+   periods hold 41% of the points and the five idle periods 3.7%. About 20% of
+   the points are steps that ngspice may only double, from a few picoseconds
+   after each breakpoint, so every change of a logic output costs 25 to 30
+   points however little it moves. The kit's body-resistor network (rbodymod =
+   1) makes 1,698 of the 3,261 equations.
+
+   Each lever was tried alone on that deck. The count of Newton iterations is
+   the figure, because it repeats exactly between runs of one deck, while the
+   CPU time of two runs of the same deck on the shared machine differed by
+   23%:
+
+   ======================================== ========== ===============
+   lever                                    iterations accepted points
+   ======================================== ========== ===============
+   none                                     71,950     13,365
+   dac_bridge edges of 1 ns                 +9.9%      +5.8%
+   dac_bridge edges of 0.1 ns               -2.9%      +0.4%
+   maximum step 48.8 ns                     +0.7%      -2.3%
+   method = gear                            +22.6%     +31.6%
+   xmu = 0.45                               +1.7%      +0.1%
+   abstol = 1e-10                           -0.5%      -0.1%
+   d_cosim delay of 10 ns                   -4.3%      -7.1%
+   delay of 10 ns and edges of 0.1 ns       -10.7%     -10.5%
+   rbodymod = 0, scratch copy of the models -0.1%      -0.2%
+   DAC drivers as linear sources, scratch   -2.0%      -2.1%
+   ======================================== ========== ===============
+
+   With the 48.8 ns step the logic's samples came 14 to 16 clock periods
+   apart, so a step longer than half a clock period breaks the co-simulation's
+   lockstep. Without the body network the deck has 1,563 equations. Without
+   the 62 kit inverters of the DAC drivers it has 2,683, and the CPU time an
+   iteration fell from 3.91 to 3.47 ms, which the machine's load can neither
+   confirm nor rule out. Every lever changed at least one of the first 24
+   codes, because samples 5 to 7, with the integrators held in reset and the
+   node within 0.02 mV of zero, take codes (14, 3 and 13 in the reference)
+   that the quantizer's own state decides. With every lever but the 48.8 ns
+   step, the node voltages at the sampling instants after the release agreed
+   within 0.03 mV (edges of 0.1 ns) to 0.6 mV (delay of 10 ns) until the first
+   flipped code. A code flips wherever the quantizer's input lies within about
+   0.1 mV of a threshold, and the trajectories then part by a code.
+
+   No lever reached 1.15 times, so none is adopted and the full dc_transfer
+   was not run. The best, a 10 ns delay with 0.1 ns edges, came to 1.12 times
+   in iterations, and the 10 ns delay also shortens the comparator's decision
+   window that the logic sees from 23.4 to 14.4 ns. The cost lies in the
+   circuit: the comparator's slow decisions, the fifteen changes of the
+   logic's outputs a sample, and the DAC drivers. This is the fifth recorded
+   attempt on the budget, and ci_duration stays in signoff/pending.
+
 Loop model
 ----------
 
