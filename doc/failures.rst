@@ -390,6 +390,40 @@ Coarser steps in the comparator's ramps rejected
    the bench at tt with the corner header and cells of the residue runs
    above, three at a time on the shared machine).
 
+Analog clock in the co-simulated decks
+   In dc_transfer the analog clk node fed only the bridge into the
+   behavioural logic, and the clock source's four corners forced about 25
+   time points into every clock period, idle or not. The logic's clock is
+   now a d_source whose edges dc_transfer.py writes (clock.txt), at the
+   times that the old source crossed half the supply plus the bridge's
+   delay, straight into d_cosim; pd and cmp stay analog. dc_transfer was
+   run at the four corners with the old clock (commit 39f4bd8 less this
+   change) and the new one (commit 39f4bd8), ``signoff sim
+   signoff/eupnix.toml dc_transfer --corner C``, 2026-12-20 and 21, gm_core
+   extracted, kit cells from their netlist, the other blocks as schematics:
+
+   ======= ================= ================= ============= ==============
+   corner  mean_code_0       mean_code_1       wake_us       CPU s a sample
+   ======= ================= ================= ============= ==============
+   tt      3.7422 / 3.7500   11.3672 / 11.3672 21.52 / 22.30 14.07 / 12.57
+   ss_cold 4.2109 / 4.2109   10.9141 / 10.9062 22.30 / 23.08 14.34 / 12.29
+   ss_hot  4.3906 / 4.3906   10.7266 / 10.7266 21.52 / 22.30 13.72 / 11.54
+   ff_hot  3.0625 / 3.0625   12.0547 / 12.0547 22.30 / 22.30 13.51 / 11.87
+   ======= ================= ================= ============= ==============
+
+   (old / new.) Every mean code is within one code in 128 (0.0078) and
+   every wake_us within one sample, though the new clock reads one sample
+   later at three corners, so the wake-up row keeps 1.9 us of its margin
+   instead of 2.7 us. model_error_pct_fs did not move. Both sets ran
+   eight at a time beside other simulations on the 8-core machine, at
+   different loads, so the CPU times are a rough guide. The same two decks
+   of dc_point at tt, run side by side, went 1.21 times as far in the same
+   time. With the digital clock, ngspice warns "XSPICE time is behind
+   vtime" a few times a sample, when it rejects a step after the logic has
+   run to its end: the logic's outputs keep their times, because d_cosim
+   schedules them from the logic's own time, and the codes above show no
+   effect. The new clock is adopted.
+
 Whole-circuit transient bound by its events, not by step control
    The deck of dc_point at tt (``signoff sim signoff/eupnix.toml dc_point
    --corner tt``, 2026-12-20 and 21, commit 39f4bd8, gm_core extracted, the
