@@ -397,8 +397,8 @@ Analog clock in the co-simulated decks
    now a d_source whose edges dc_transfer.py writes (clock.txt), at the
    times that the old source crossed half the supply plus the bridge's
    delay, straight into d_cosim; pd and cmp stay analog. dc_transfer was
-   run at the four corners with the old clock (commit 39f4bd8 less this
-   change) and the new one (commit 39f4bd8), ``signoff sim
+   run at the four corners with the old clock (commit 2e3a2f2) and the new
+   one (commit 39f4bd8, the same circuit), ``signoff sim
    signoff/eupnix.toml dc_transfer --corner C``, 2026-12-20 and 21, gm_core
    extracted, kit cells from their netlist, the other blocks as schematics:
 
