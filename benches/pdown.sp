@@ -1,17 +1,22 @@
 power-down supply current of the whole modulator with the mapped logic
 
 * parameters
-.param tclk=48.828125n tsample=781.25n
-.param tstopclk={2*tsample}
-.param tquiet={3*tsample}
-.param tstop={4*tsample}
+* whole clock periods: warm-up, averaged with the clock running, the one left out after it stops,
+* and averaged with it stopped
+.param tclk=48.828125n
+.param warm_periods=4 running_periods=8 quiet_periods=1 stopped_periods=4
+.param tfrom={warm_periods*tclk}
+.param tstopclk={(warm_periods + running_periods)*tclk}
+.param tquiet={tstopclk + quiet_periods*tclk}
+.param tstop={tquiet + stopped_periods*tclk}
+.csparam tfrom={tfrom}
 .csparam tstopclk={tstopclk}
 .csparam tquiet={tquiet}
 .csparam tstop={tstop}
 
-* supply, and the clock stopped low after two samples
+* supply, and the clock stopped low after its last period
 vsupply vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk} 32)
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk} {warm_periods + running_periods})
 rclock clock_source clk 50
 
 * power-down held
@@ -31,8 +36,8 @@ rlegn sensor_n inn 10k
 set num_threads=1
 save i(vsupply)
 tran 1n $&tstop
-meas tran running avg i(vsupply) from=0 to=$&tstopclk
-* the sample after the clock stops is left out, so that only leakage is averaged
+meas tran running avg i(vsupply) from=$&tfrom to=$&tstopclk
+* the period after the clock stops is left out, so that only leakage is averaged
 meas tran stopped avg i(vsupply) from=$&tquiet to=$&tstop
 let ipd_ua = -running*1e6
 let ipd_clock_stopped_ua = -stopped*1e6
