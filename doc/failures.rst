@@ -117,6 +117,20 @@ Gm cell in a second excursion at release in the whole circuit
    noise at ss_hot (the note above). The wake-up row holds with 2.7 us to
    spare, and the item stays in signoff/pending (gm_wake_whole_circuit).
 
+Active power averaged while the front end settled
+   The power bench averaged the supply over the four samples after the
+   integrators' release (samples 12 to 15 after pd falls), while the Gm
+   cell's nodes were still 11% off their running values (the note above). It
+   now runs 36 samples and averages over the four after ready rises (samples
+   32 to 35). Its post check counts the valid pulses, reads moving codes, and
+   requires ready low at the first 32 valid pulses and high from the 33rd to
+   the end, so that the window lies after ready. The old window read 89.334
+   uW at tt (`signoff sim signoff/eupnix.toml power --corner tt`, commit
+   2e3a2f2, 2026-12-20, gm_core and kit cells extracted, 1715 CPU s on the
+   shared machine of the Simulation cost notes). The new window's figure is
+   not measured yet, because its 36-sample run did not finish on that
+   machine.
+
 Common-mode offset of 30 to 50 mV
    The cmfb mirror units had different widths, which fall in different model
    bins, and their tail drains sat at different voltages. Equal unit devices
@@ -343,6 +357,70 @@ Merged capacitor units with too much mismatch
    but about 11 times the mismatch of 124 separate units over 30 seeds
    (1.42 fF against 0.131 fF). Units that always switch together are one
    instance with m = mult = N (0.144 fF over the same seeds).
+
+Power-down windows longer than needed
+   pdown averaged the supply over two samples with the clock running, from
+   t = 0, so that its first period held the start from the operating point,
+   and over the second of two samples after the clock stopped, at a 1 ns
+   step (3.125 us). It now runs four warm-up periods, averages ipd_ua over
+   the next eight whole periods (from one rising edge to the eighth after
+   it), stops the clock, leaves out the next period and averages
+   ipd_clock_stopped_ua over the four after it: 17 periods, 830 ns. The
+   corners were run before (commit 2e3a2f2) and after (commit acb5037) with
+   `signoff sim signoff/eupnix.toml pdown --corner C`, which runs the corner
+   and the corner at 27 C, on 2026-12-20 and 2026-12-21 (gm_core and the kit
+   cells extracted). The machine was shared with about 25 running
+   simulations on 8 cores, so the CPU seconds of one ngspice run, read from
+   the process, are above an idle machine's:
+
+   ======= ================== ======================== ==================
+   corner  ipd_ua             ipd_clock_stopped_ua     CPU s a run
+           (corner)           (27 C)                   (corner, 27 C)
+   ======= ================== ======================== ==================
+   tt      0.32124/0.32101    0.0032749/0.0032834      n.r./107, 98
+   ss_cold 0.27911/0.27942    0.0020141/0.0020132      302, 310/95, 99
+   ss_hot  n.f./0.28161       0.0020141/0.0020132      n.f., 302/87, 102
+   ff_hot  n.f.               n.f.                     n.f.
+   ======= ================== ======================== ==================
+
+   (before/after.) The largest change was 0.26%, in the clock-stopped
+   current at tt, against the 0.5% allowed, and at 27 C the ss corners'
+   ipd_ua moved from 0.28171 to 0.28205 uA (0.12%). n.r.: run before the CPU
+   time was read. n.f.: not finished. The run of the old deck at ss_hot hit
+   the bench's 30-minute limit on the loaded machine, and ff_hot was not
+   compared.
+
+Gm sweep falling back to gmin stepping
+   gm_lin's DC sweep takes about 830 Newton iterations a point (137,143 for
+   its 165 points at tt, 92.6 CPU s in a copy of the run's deck with its
+   .spiceinit), because at 162 of the 165 points the Newton iteration from
+   the previous point fails, after itl2 = 500 iterations, and the point is
+   found by dynamic gmin stepping. The cause is not yet found, and the bench
+   is unchanged. Each of the following was tried in copies of the deck of a
+   `signoff sim` run at tt (a 17-point sweep of +/-10 mV, Sparse solver
+   unless named), and every point still fell back: ngspice's default
+   tolerances, reltol = 1e-2 with abstol = 1e-9 and vntol = 1e-4, abstol =
+   1e-12, itl2 = 2000, gmin = 1e-15, rshunt = 1e12 and 1e15, pivtol and
+   pivrel, KLU, the options as a .option line in place of the control
+   block's option command, the outputs held by fixed sources in place of the
+   E-sources, a sweep step of 1e-12 V, and a sweep of a source that drives
+   nothing else, so that every point is the same circuit. The last shows
+   that the Newton iteration cannot converge again from a converged point.
+   Without gm_core no point falls back. The extracted gm_core alone, its
+   bias levels from ideal sources, falls back at every point, and converges
+   at every point in about 14 iterations when each transistor is written
+   with its drain and source as in the schematic. Magic writes 44 of its 46
+   transistors the other way round (the other two are dummies with every
+   terminal on one node), which BSIM4 then evaluates in reverse mode; turning
+   any one group of them (the current sources, the input devices, the NMOS
+   devices) was not enough. The schematic gm_core alone converges, but with
+   gm_bias joined to it by any one of its six lines, even pd_on, which
+   carries no current into the core, every point falls back again. gm_bias's
+   kit inverters replaced by ideal levels changed nothing. During gmin
+   stepping the steps near 2e-8 S fail and are repeated, which suggests a
+   node of about 50 MOhm in the loop. The sweep is kept as it is until the cause is
+   known, because every figure of the row and the model's gm_curve.txt come
+   from it.
 
 Loop model
 ----------

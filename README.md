@@ -40,7 +40,7 @@ Every row of the specification at the typical corner and at its worst corner, fr
 | pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
 | dynamic_range, model (stretch) | at least 78 dB | 77.49 | 75.91 (ss_hot) | not met |
 
-Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power, 2.7 uW more than before the DAC's units were rotated, is taken over the four samples after the integrators are released (samples 12 to 15). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
+Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power in the table, 2.7 uW more than before the DAC's units were rotated, was taken over the four samples after the integrators are released (samples 12 to 15), while the Gm cell was still settling. The power bench now runs 36 samples and averages over the four after ready rises (samples 32 to 35); its figure in that window has not been measured yet (Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
@@ -122,7 +122,7 @@ tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, 
 
 ## Logic in simulation
 
-The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that the mapped logic gives one valid a sample, codes that move and ready low. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
+The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that the mapped logic gives one valid a sample, codes that move, and ready low for the first 32 samples and high from then to the end of the record. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
 
 The feedback DAC's units are rotated by data-weighted averaging, so their mismatch is shaped by 1 - z^-1. A pointer (0 to 14) selects the run of code units that starts at it, from period 8, and advances by the code, modulo 15, at the once-a-sample edge of period 15, after the units have been used; pd clears it. The mapped logic is 221 kit cells (142 before the rotation). dc_transfer reads every unit's precharge in its 128 averaged samples and prints the spread of their use counts (unit_use_spread_0 and _1, which must be 0 or 1).
 
@@ -157,6 +157,6 @@ On a fresh machine of this project's kind, from the repository root:
 
 ## Simulation cost
 
-One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine, and pdown runs two samples with the clock and two after it stops, with a 1 ns step (233 CPU s a run at tt on the earlier machine). Rerun from the decks of the CI run of e74f6bf (kit cells and gm_core extracted) with the 12.2 ns step of the other decks, pdown took 141 to 152 CPU s a run and ipd_ua moved by up to 2% (0.486 against 0.495 uA at ff_hot); that alone would not meet the budget, so the finer step stays.
+One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all. It ran two samples with the clock and two after it stopped before (233 CPU s a run at tt on the earlier machine); the shorter windows cost 87 to 107 CPU s a run against 302 to 310 s for the longer ones, on a machine shared with about 25 running simulations, and moved both figures by at most 0.26% where they were compared (tt, ss_cold, ss_hot at 27 C; ff_hot was not compared) (Design failures, Simulation cost, which gives the table). A 12.2 ns step, as in the other decks, moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot, from the decks of the CI run of e74f6bf), so the finer step stays.
 
 dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes (10.9 to 11.4 CPU s a sample), the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault, which reruns row (3) at every corner and seed, and 15.4 beside dc_transfer), and the rest, mostly power and pdown with the larger mapped logic, about 89. One run of the model's block benches costs 190 to 340 CPU s with the other simulations sharing the cores, most of it in the residue bench's 0.1 ns steps. The earlier CI runs, before the model, took 276.5 CPU minutes and 37.7 minutes (commit e74f6bf) and 258.6 and 35.5 (commit 9c61a6d). The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the run would not finish in 120 minutes on 2 cores. The item stands in signoff/pending with its attempts.
