@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and later cases came from a second reading of the
 plan (R1 to R11, S1, S2). The first circuit on transistors was then read as
-netlists, benches and waveforms (C1 to C15, and the rows after them). Each
+netlists, benches and waveforms (C1 to C15, and the rows after them), and
+the built design was read again in the same way (E14 to E17 so far; E1 to
+E13 are open in signoff/pending). Each
 finding is listed with the case that fails, its severity, the fix and the
 bench or run that covers it. Where the cover is not built yet, the item stands
 in signoff/pending.
@@ -293,3 +295,41 @@ in signoff/pending.
        nominal figures are unchanged and seed 1 reads 19.76 uVrms at tt.
      - noise; the sweep's front-end noise column, 19.07 to 20.13 uVrms at tt
        and 22.32 to 23.22 at ss_hot over 20 seeds
+   * - E14
+     - The model fixed the comparator's residue pair at weight 1 and left out
+       the comparator's noise, and no row read the residue bench's comparator
+       checks or dc_transfer's unit use, so a dead or reversed residue pair
+       or a broken rotation would pass (86 dB at weight 1, 55 at weight 0).
+     - hides a failure
+     - model_cdac measures the weight from the trips of two ramps after two
+       integrated residues, and comparator_noise takes the preamp phase's
+       .noise over its integration time; both enter the model. Project rows
+       quantizer_decisions and dwa_unit_use.
+     - model_cdac (1.005 as drawn, 0.000 with the pair's gates on vmid,
+       -1.005 with the pair crossed, scratch copies at tt); the rows above;
+       tests/test_model.py
+   * - E15
+     - CI cost 445 CPU minutes against 240.
+     - costs CI time
+     - dc_transfer's logic clock from a digital source, the residue bench at
+       trtol = 1 with steps of up to 1 ns, the planted CDAC fault on the
+       one-run row sndr_typical, pdown's shorter windows. gm_lin's sweep
+       falls back to gmin stepping at nearly every point, cause not found.
+       The whole-circuit transient is bound by its events (profile in Design
+       failures, Simulation cost).
+     - Design failures, Simulation cost; ci_duration in signoff/pending
+   * - E16
+     - dc_transfer's tests only saw a model equal to the record and a correct
+       rotation.
+     - tests blind
+     - Known-answer cases with the model off by a quarter and half a code in
+       both directions and in both inputs' order, and units in a fixed order
+       (spread 32).
+     - tests/test_dc_transfer.py
+   * - E17
+     - The power bench averaged the four samples after release, with the Gm
+       cell still 11% off its running values.
+     - misleads row (6)
+     - The window is the four samples after ready (32 to 35), and the post
+       check requires ready high there.
+     - active_power
