@@ -377,50 +377,59 @@ Power-down windows longer than needed
    corner  ipd_ua             ipd_clock_stopped_ua     CPU s a run
            (corner)           (27 C)                   (corner, 27 C)
    ======= ================== ======================== ==================
-   tt      0.32124/0.32101    0.0032749/0.0032834      n.r./107, 98
+   tt      0.32124/0.32101    0.0032749/0.0032834      280/92
    ss_cold 0.27911/0.27942    0.0020141/0.0020132      302, 310/95, 99
-   ss_hot  n.f./0.28161       0.0020141/0.0020132      n.f., 302/87, 102
-   ff_hot  n.f.               n.f.                     n.f.
+   ss_hot  0.28145/0.28161    0.0020141/0.0020132      296, 302/87, 102
+   ff_hot  0.50097/0.50015    0.013796/0.013805        241, 242/94, 96
    ======= ================== ======================== ==================
 
    (before/after.) The largest change was 0.26%, in the clock-stopped
-   current at tt, against the 0.5% allowed, and at 27 C the ss corners'
-   ipd_ua moved from 0.28171 to 0.28205 uA (0.12%). n.r.: run before the CPU
-   time was read. n.f.: not finished. The run of the old deck at ss_hot hit
-   the bench's 30-minute limit on the loaded machine, and ff_hot was not
-   compared.
+   current at tt, against the 0.5% allowed. ipd_ua at 27 C moved by 0.12%
+   at the ss corners (0.28171 to 0.28205 uA) and by 0.14% at ff_hot (0.34156
+   to 0.34107 uA). tt is at 27 C, so its two runs are one deck; its CPU
+   seconds are from ngspice reruns of the two decks that `signoff sim` wrote,
+   side by side on 2026-12-21, which gave the same figures (the runs by
+   `signoff sim` took 107 and 98 s with the new windows). The old deck's runs
+   at ss_hot and ff_hot were also ngspice runs: ss_hot's own run by `signoff
+   sim` hit the bench's 30-minute limit on the loaded machine, and the
+   ff_hot decks are the new run's header with the old body, which gives
+   signoff's deck exactly at ss_cold.
 
 Gm sweep falling back to gmin stepping
    gm_lin's DC sweep takes about 830 Newton iterations a point (137,143 for
    its 165 points at tt, 92.6 CPU s in a copy of the run's deck with its
-   .spiceinit), because at 162 of the 165 points the Newton iteration from
-   the previous point fails, after itl2 = 500 iterations, and the point is
-   found by dynamic gmin stepping. The cause is not yet found, and the bench
-   is unchanged. Each of the following was tried in copies of the deck of a
-   `signoff sim` run at tt (a 17-point sweep of +/-10 mV, Sparse solver
-   unless named), and every point still fell back: ngspice's default
-   tolerances, reltol = 1e-2 with abstol = 1e-9 and vntol = 1e-4, abstol =
-   1e-12, itl2 = 2000, gmin = 1e-15, rshunt = 1e12 and 1e15, pivtol and
-   pivrel, KLU, the options as a .option line in place of the control
-   block's option command, the outputs held by fixed sources in place of the
-   E-sources, a sweep step of 1e-12 V, and a sweep of a source that drives
-   nothing else, so that every point is the same circuit. The last shows
-   that the Newton iteration cannot converge again from a converged point.
-   Without gm_core no point falls back. The extracted gm_core alone, its
-   bias levels from ideal sources, falls back at every point, and converges
-   at every point in about 14 iterations when each transistor is written
-   with its drain and source as in the schematic. Magic writes 44 of its 46
-   transistors the other way round (the other two are dummies with every
-   terminal on one node), which BSIM4 then evaluates in reverse mode; turning
-   any one group of them (the current sources, the input devices, the NMOS
-   devices) was not enough. The schematic gm_core alone converges, but with
-   gm_bias joined to it by any one of its six lines, even pd_on, which
-   carries no current into the core, every point falls back again. gm_bias's
-   kit inverters replaced by ideal levels changed nothing. During gmin
-   stepping the steps near 2e-8 S fail and are repeated, which suggests a
-   node of about 50 MOhm in the loop. The sweep is kept as it is until the cause is
-   known, because every figure of the row and the model's gm_curve.txt come
-   from it.
+   .spiceinit), because at 162 of the 165 points the Newton iteration from the
+   previous point fails, after itl2 = 500 iterations, and the point is found
+   by dynamic gmin stepping. The cause is not yet removed, and the bench is
+   unchanged. Each of the following was tried in copies of the deck of a
+   `signoff sim` run at tt (a 17-point sweep of +/-10 mV, Sparse solver unless
+   named), and every point still fell back: ngspice's default tolerances,
+   reltol = 1e-2 with abstol = 1e-9 and vntol = 1e-4, abstol = 1e-12, itl2 =
+   2000, gmin = 1e-15, rshunt = 1e12 and 1e15, pivtol and pivrel, KLU, the
+   options as a .option line in place of the control block's option command,
+   the outputs held by fixed sources in place of the E-sources, a short
+   transient ahead of the sweep, a sweep step of 1e-12 V, and a sweep of a
+   source that drives nothing else, so that every point is the same circuit.
+   The last shows that the Newton iteration cannot converge again from a
+   converged point. Without gm_core no point falls back. The extracted gm_core
+   alone, its bias levels from ideal sources, falls back at every point, and
+   converges at every point in about 14 iterations when each transistor is
+   written with its drain and source as in the schematic. Magic writes 44 of
+   its 46 transistors the other way round (the other two are dummies with
+   every terminal on one node), which BSIM4 then evaluates in reverse mode.
+   Turning all of them but one round showed which of them alone bring the
+   fallback back at every point: the eight input fingers, the two folded
+   cascodes (dp to xp), the two shunt cascodes and the two power-down clamps
+   on xp and xn, which carry no current; the x-node cascodes did so at one
+   point in 17, and the current sources, sinks, mirror and output devices not
+   at all. These are the devices of the auxiliary loop that holds each source
+   node. The schematic gm_core alone converges, but with gm_bias joined to it
+   by any one of its six lines, even pd_on, which carries no current into the
+   core, every point falls back again, and gm_bias's kit inverters replaced by
+   ideal levels changed nothing. During gmin stepping the steps near 2e-8 S
+   fail and are repeated, which suggests a node of about 50 MOhm in the loop.
+   The sweep is kept as it is until the cause is removed, because every figure
+   of the row and the model's gm_curve.txt come from it.
 
 Loop model
 ----------
