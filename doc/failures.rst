@@ -127,9 +127,12 @@ Active power averaged while the front end settled
    the end, so that the window lies after ready. The old window read 89.334
    uW at tt (`signoff sim signoff/eupnix.toml power --corner tt`, commit
    2e3a2f2, 2026-12-20, gm_core and kit cells extracted, 1715 CPU s on the
-   shared machine of the Simulation cost notes). The new window's figure is
-   not measured yet, because its 36-sample run did not finish on that
-   machine.
+   shared machine of the Simulation cost notes). The new window reads 88.442
+   uW at tt (ngspice run of the deck that `signoff sim` wrote at commit
+   95857bb, 2026-12-21, 3747 CPU s on the same machine, its post check run
+   on the record and passed); ready rose about 2 ns before the window. The
+   supply level is now the deck's vdd parameter instead of a saved v(vdd),
+   which the ideal source makes equal.
 
 Common-mode offset of 30 to 50 mV
    The cmfb mirror units had different widths, which fall in different model

@@ -40,7 +40,7 @@ Every row of the specification at the typical corner and at its worst corner, fr
 | pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
 | dynamic_range, model (stretch) | at least 78 dB | 77.49 | 75.91 (ss_hot) | not met |
 
-Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power in the table, 2.7 uW more than before the DAC's units were rotated, was taken over the four samples after the integrators are released (samples 12 to 15), while the Gm cell was still settling. The power bench now runs 36 samples and averages over the four after ready rises (samples 32 to 35); its figure in that window has not been measured yet (Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
+Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power in the table, 2.7 uW more than before the DAC's units were rotated, was taken over the four samples after the integrators are released (samples 12 to 15), while the Gm cell was still settling. The power bench now runs 36 samples and averages over the four after ready rises (samples 32 to 35), which gave 88.44 uW at tt against 89.33 uW in the old window, both from the schematic with gm_core and the kit cells extracted (runs named in Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
