@@ -157,6 +157,6 @@ On a fresh machine of this project's kind, from the repository root:
 
 ## Simulation cost
 
-One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all. It ran two samples with the clock and two after it stopped before (233 CPU s a run at tt on the earlier machine); the shorter windows cost 87 to 107 CPU s a run against 241 to 310 s for the longer ones on a machine shared with other simulations (92 against 280 s at tt side by side), and moved ipd_ua and ipd_clock_stopped_ua by at most 0.26% at the four corners and at 27 C (Design failures, Simulation cost, which gives the table). A 12.2 ns step, as in the other decks, moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot, from the decks of the CI run of e74f6bf), so the finer step stays.
+One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all. It ran two samples with the clock and two after it stopped before (233 CPU s a run at tt on the earlier machine); the shorter windows cost 87 to 107 CPU s a run against 241 to 310 s for the longer ones on a machine shared with other simulations (92 against 280 s at tt side by side), and moved ipd_ua and ipd_clock_stopped_ua by at most 0.26% at the four corners and at 27 C (Design failures, Simulation cost, which gives the table). A 12.2 ns step, as in the other decks, moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot, from the decks of the CI run of e74f6bf), so the finer step stays. The power bench, now 36 samples long so that it averages after ready, took 3747 CPU s at tt against 1715 s for its former 16 samples on the same shared machine.
 
 dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes (10.9 to 11.4 CPU s a sample), the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault, which reruns row (3) at every corner and seed, and 15.4 beside dc_transfer), and the rest, mostly power and pdown with the larger mapped logic, about 89. One run of the model's block benches costs 190 to 340 CPU s with the other simulations sharing the cores, most of it in the residue bench's 0.1 ns steps. The earlier CI runs, before the model, took 276.5 CPU minutes and 37.7 minutes (commit e74f6bf) and 258.6 and 35.5 (commit 9c61a6d). The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the run would not finish in 120 minutes on 2 cores. The item stands in signoff/pending with its attempts.
