@@ -11,21 +11,24 @@ Eupnix is the recording channel of a duty-cycled sensor hub on SKY130: a second-
 
 ## Results
 
-Every row of the specification at the typical corner and at its worst corner, from the CI run of commit ecb03f1 named below. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown, power and the stability benches), and from the kit's plain netlist in the command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
+Every row of the specification at the typical corner and at its worst corner, from the CI run of commit ecb03f1 named below, except the rows marked (847aa3c), which are from the benches of a fresh-clone run of `bash .ci/run` on commit 847aa3c (2026-12-21, empty HOME), on a machine shared with other simulations. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown, power and the stability benches), and from the kit's plain netlist in the command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical | 35 to 90 % FS | 47.66 | | met |
-| function_corners | 35 to 90 % FS | 47.66 | 39.60 (ss_hot) | met |
+| function_typical (847aa3c) | 35 to 90 % FS | 47.61 | | met |
+| function_corners (847aa3c) | 35 to 90 % FS | 47.61 | 39.60 (ss_hot) | met |
 | (1) noise, 10 Hz to 10 kHz, estimate | at most 25 uVrms | 19.26 | 22.63 (ss_hot) | met |
 | (2) gm_linearity | at most 0.1 % | 0.0036 | 0.058 (ff_hot) | met |
 | (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.024 | met |
 | (2) gm_linearity_core, gm_core alone | at most 0.1 % | 0.0038 | 0.067 (ss_cold) | met |
-| (3) sndr, model, 4 seeds at each corner | at least 66 dB | 72.62 to 77.10 | 71.80 (ss_hot, seed 2) | met |
-| (4) wakeup | at most 25 us | 21.52 | 22.30 (ss_cold, ff_hot) | met |
-| (5) pd_current, clock running | at most 2 uA | 0.321 | 0.501 (ff_hot) | met |
+| (3) sndr, model, 4 seeds at each corner (847aa3c) | at least 66 dB | 72.63 to 76.86 | 71.58 (ss_hot, seed 2) | met |
+| (3) sndr_typical, model, nominal (project row, 847aa3c) | at least 66 dB | 77.67 | | met |
+| (4) wakeup (847aa3c) | at most 25 us | 22.30 | 23.08 (ss_cold) | met |
+| (5) pd_current, clock running (847aa3c) | at most 2 uA | 0.321 | 0.500 (ff_hot) | met |
 | (6) active_power | at most 110 uW | 89.33 | | met |
-| (7) model_agreement | at most 0.3 % FS | 0.049 | 0.098 (ss_cold, ss_hot, ff_hot) | met |
+| (7) model_agreement (847aa3c) | at most 0.3 % FS | 0.049 | 0.098 (ss_cold, ff_hot) | met |
+| dwa_unit_use, unit use spread (project row, 847aa3c) | at most 1 | 0 | 1 | met |
+| quantizer_decisions, failed checks (project row, 847aa3c) | 0 | 0 | 0 | met |
 | gm_loop_stability | at least 45 deg | 61.5 | 59.9 (ff_hot) | met |
 | cmfb_stability | at least 45 deg | 54.4 | 48.9 (ff_hot) | met |
 | ota_stability | at least 45 deg | 91.4 | 90.0 (ff_hot) | met |
@@ -37,8 +40,8 @@ Every row of the specification at the typical corner and at its worst corner, fr
 | flow_setup_slack | at least 0 ns | 1.659 | | met |
 | flow_hold_slack | at least 0 ns | 0.154 | | met |
 | flow_violations | 0 | 0 | | met |
-| pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
-| dynamic_range, model (stretch) | at least 78 dB | 77.49 | 75.91 (ss_hot) | not met |
+| pd_current_27c, clock stopped (stretch, 847aa3c) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
+| dynamic_range, model (stretch, 847aa3c) | at least 78 dB | 77.43 | 76.10 (ss_hot) | not met |
 
 Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power in the table, 2.7 uW more than before the DAC's units were rotated, was taken over the four samples after the integrators are released (samples 12 to 15), while the Gm cell was still settling. The power bench now runs 36 samples and averages over the four after ready rises (samples 32 to 35), which gave 88.44 uW at tt against 89.33 uW in the old window, both from the schematic with gm_core and the kit cells extracted (runs named in Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
 
@@ -169,6 +172,10 @@ On a fresh machine of this project's kind, from the repository root:
 
 ## Simulation cost
 
-One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run named below (dc_transfer's cpu_s_per_sample at the four corners), against 14.8 to 15.3 s on the machine of the earlier whole run named under Results, and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation. Setting xtrtol = 7, which undoes the lower trtol that any XSPICE device forces, made dc_transfer 1.31 to 1.43 times faster at the four corners, but it moved mean codes by up to 0.023 code against the 0.01 allowed and, at ff_hot, let the -200 mV run fall into a burst of codes that put wake_us at 85.6 us; the decks keep ngspice's default (Design failures, Simulation cost, which names the runs and gives the table). The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all. It ran two samples with the clock and two after it stopped before (233 CPU s a run at tt on the earlier machine); the shorter windows cost 87 to 107 CPU s a run against 241 to 310 s for the longer ones on a machine shared with other simulations (92 against 280 s at tt side by side), and moved ipd_ua and ipd_clock_stopped_ua by at most 0.26% at the four corners and at 27 C (Design failures, Simulation cost, which gives the table). A 12.2 ns step, as in the other decks, moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot, from the decks of the CI run of e74f6bf), so the finer step stays. The power bench, now 36 samples long so that it averages after ready, took 3747 CPU s at tt against 1715 s for its former 16 samples on the same shared machine.
+One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run of commit ecb03f1, against 14.8 to 15.3 s on an earlier machine and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation, and 90% of a sample's accepted time points fall in the 10 ns after a clock edge, most of them in the comparator's four decisions, whose current-limited feet let its internal nodes slew for about 17 ns, and after each of the logic's fifteen output changes a sample, since ngspice restarts from a step of a few picoseconds after every breakpoint. In dc_transfer the clock is a digital source into d_cosim; the analog clock that it replaced forced about 25 time points into every clock period. Over the four corners it moved no mean code by more than one code in 128 and no wake_us by more than one sample, and went about 1.2 times as far in the same CPU time (Design failures, Simulation cost, for the table and the profile, and for the levers that did not pay: xtrtol = 7, which moved mean codes by up to 0.023 code and put wake_us at 85.6 us at ff_hot, and the bridges' edges, the d_cosim delay, the maximum step, gear integration and the kit's body network, none worth more than 1.12 times).
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes (10.9 to 11.4 CPU s a sample), the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault, which reruns row (3) at every corner and seed, and 15.4 beside dc_transfer), and the rest, mostly power and pdown with the larger mapped logic, about 89. One run of the model's block benches costs 190 to 340 CPU s with the other simulations sharing the cores, most of it in the residue bench's 0.1 ns steps. The earlier CI runs, before the model, took 276.5 CPU minutes and 37.7 minutes (commit e74f6bf) and 258.6 and 35.5 (commit 9c61a6d). The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the run would not finish in 120 minutes on 2 cores. The item stands in signoff/pending with its attempts.
+The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all, about a third of the cost of its former two samples with the clock and two after it, with both figures within 0.26% of theirs at every corner and at 27 C. A 12.2 ns step moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot), so the finer step stays. The power bench runs 36 samples, so that it averages after ready, and took 3747 CPU s at tt against 1715 s for its former 16 samples on the same shared machine; it is now the longest single run of CI.
+
+The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's DC sweep still falls back to gmin stepping at 162 of its 165 points, about 830 Newton iterations and 90 CPU s a run at tt; the fallback goes away when the extracted gm_core's devices are written with their drains and sources as in the schematic, and returns with the schematic core once gm_bias is joined to it, and its cause is not yet found (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
+
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. CI_RUN_PARAGRAPH
