@@ -47,7 +47,7 @@ Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
-Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.999 at tt (0.982 to 1.004 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 2.7 us to spare.
+Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.999 at tt (0.982 to 1.004 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 1.9 us to spare (23.08 us at ss_cold in the run of 847aa3c; 2.7 us before the clock of dc_transfer became a digital source, Design failures, Simulation cost).
 
 The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 100 fF DAC unit draws about 0.07% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md), 90% of the seeds reach 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
 
@@ -133,7 +133,7 @@ model_sndr (model/model_sndr.py) prints sndr_db for a 400 mVpp sine at 2031.25 H
 
 dc_transfer runs the model beside its transients, without noise or mismatch as they have none, from the transient's reset state: released at the same sample, with the pointer where the logic left it, over the same 128 averaged samples, and prints model_error_pct_fs (row 7). Its model codes go into each run's model_codes.txt.
 
-tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; the residue weight against the 6 dB that halving it costs in band, where the NS-SAR's own NTF is (1 - z^-1) / (1 - (1 - w) z^-1), and against a first-order loop without it; the comparator noise against the 6 dB that half a code step rms costs beside the step's own 1/12 code^2, and its draw from the seed; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it, and in the CI run of commit ecb03f1 the model's SNDR fell to 44.79 to 46.13 dB over the four corners and four seeds.
+tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; the residue weight against the 6 dB that halving it costs in band, where the NS-SAR's own NTF is (1 - z^-1) / (1 - (1 - w) z^-1), and against a first-order loop without it; the comparator noise against the 6 dB that half a code step rms costs beside the step's own 1/12 code^2, and its draw from the seed; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it, and the model's SNDR must fall below the 66 dB of the project row sndr_typical, one nominal run at tt; in the CI run of commit ecb03f1, when the fault reran row (3), it fell to 44.79 to 46.13 dB over the four corners and four seeds.
 
 ## Logic in simulation
 
@@ -178,4 +178,4 @@ The logic on kit cells (pdown, power) cost about 55 s a sample with its layout e
 
 The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's DC sweep still falls back to gmin stepping at 162 of its 165 points, about 830 Newton iterations and 90 CPU s a run at tt; the fallback goes away when the extracted gm_core's devices are written with their drains and sources as in the schematic, and returns with the schematic core once gm_bias is joined to it, and its cause is not yet found (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. CI_RUN_PARAGRAPH
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes, the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault and 15.4 beside dc_transfer), and the rest, mostly power and pdown, about 89. In the fresh-clone run of commit 847aa3c (2026-12-21), which shared the machine with other simulations, dc_transfer's transients took 247 CPU minutes (12.3 to 13.3 CPU s a sample) and the 20 runs of model_sndr 101, and the 36-sample power run alone ran for over an hour of wall time, so a clean CI run's figures are still to be recorded. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the item stands in signoff/pending with its attempts.
