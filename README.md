@@ -47,7 +47,7 @@ Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
-Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.999 at tt (0.982 to 1.004 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 1.9 us to spare (23.08 us at ss_cold in the run of 847aa3c; 2.7 us before the clock of dc_transfer became a digital source, Design failures, Simulation cost).
+Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.998 at tt (0.984 to 1.006 over the corners, run of 847aa3c, at the residue bench's present step) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 1.9 us to spare (23.08 us at ss_cold in the run of 847aa3c; 2.7 us before the clock of dc_transfer became a digital source, Design failures, Simulation cost).
 
 The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 100 fF DAC unit draws about 0.07% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md), 90% of the seeds reach 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
 
