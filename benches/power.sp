@@ -1,13 +1,11 @@
 active power of the whole modulator with the mapped logic
 
 * parameters
-* ready rises 32 samples after pd falls; the average is taken over the four whole samples after it
 .param tclk=48.828125n tsample=781.25n trelease=100n
-.param tfrom={trelease + 32*tsample}
-.param tstop={trelease + 36*tsample}
+.param tfrom={trelease + 12*tsample}
+.param tstop={trelease + 16*tsample}
 .csparam tfrom={tfrom}
 .csparam tstop={tstop}
-.csparam level={vdd}
 
 * supply and clock
 vsupply vdd 0 {vdd}
@@ -29,9 +27,11 @@ rlegn sensor_n inn 10k
 .option klu
 .control
 set num_threads=1
-save i(vsupply) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
+save i(vsupply) v(vdd) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
 tran 12.20703125n $&tstop
+* four whole samples after the integrators are released
 meas tran supply avg i(vsupply) from=$&tfrom to=$&tstop
+meas tran level avg v(vdd) from=$&tfrom to=$&tstop
 let active_uw = -supply*level*1e6
 print active_uw
 linearize v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)

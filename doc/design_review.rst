@@ -330,6 +330,7 @@ in signoff/pending.
      - The power bench averaged the four samples after release, with the Gm
        cell still 11% off its running values.
      - misleads row (6)
-     - The window is the four samples after ready (32 to 35), and the post
-       check requires ready high there.
-     - active_power
+     - A window after ready (samples 32 to 35) read 88.44 uW at tt against
+       89.33, but its 36-sample record costs about 62 CPU minutes and put
+       CI's wall time near its limit, so it is not adopted yet.
+     - power_window in signoff/pending

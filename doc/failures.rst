@@ -118,21 +118,21 @@ Gm cell in a second excursion at release in the whole circuit
    spare, and the item stays in signoff/pending (gm_wake_whole_circuit).
 
 Active power averaged while the front end settled
-   The power bench averaged the supply over the four samples after the
+   The power bench averages the supply over the four samples after the
    integrators' release (samples 12 to 15 after pd falls), while the Gm
-   cell's nodes were still 11% off their running values (the note above). It
-   now runs 36 samples and averages over the four after ready rises (samples
-   32 to 35). Its post check counts the valid pulses, reads moving codes, and
-   requires ready low at the first 32 valid pulses and high from the 33rd to
-   the end, so that the window lies after ready. The old window read 89.334
-   uW at tt (`signoff sim signoff/eupnix.toml power --corner tt`, commit
-   2e3a2f2, 2026-12-20, gm_core and kit cells extracted, 1715 CPU s on the
-   shared machine of the Simulation cost notes). The new window reads 88.442
-   uW at tt (ngspice run of the deck that `signoff sim` wrote at commit
-   95857bb, 2026-12-21, 3747 CPU s on the same machine, its post check run
-   on the record and passed); ready rose about 2 ns before the window. The
-   supply level is now the deck's vdd parameter instead of a saved v(vdd),
-   which the ideal source makes equal.
+   cell's nodes are still 11% off their running values (the note above). A
+   36-sample record averaged over the four after ready rises (samples 32 to
+   35), with a post check that required ready low at the first 32 valid
+   pulses and high from the 33rd to the end. The old window read 89.334 uW at
+   tt (`signoff sim signoff/eupnix.toml power --corner tt`, commit 2e3a2f2,
+   2026-12-20, gm_core and kit cells extracted, 1715 CPU s on the shared
+   machine of the Simulation cost notes) and the new one 88.442 uW (ngspice
+   run of the deck that `signoff sim` wrote at commit 95857bb, 2026-12-21,
+   3747 CPU s on the same machine, its post check passed). In the
+   fresh-clone run of commit 847aa3c the 36-sample record ran for 72 minutes
+   of wall time, started 39 minutes into the run, and took the spec group to
+   110 of CI's 120 minutes, so the bench went back to its 16-sample window
+   and the item stands in signoff/pending (power_window).
 
 Common-mode offset of 30 to 50 mV
    The cmfb mirror units had different widths, which fall in different model

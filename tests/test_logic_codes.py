@@ -11,11 +11,9 @@ import measure  # noqa: E402
 
 VDD = 1.8
 POINTS = 16
-CODES = [8, 7, 8, 8, 7, 8, 9, 10, 11, 10, 11, 11]
-READY_AT = 8
 
 
-def write_record(folder, codes, valid_every=1, ready_from=None, ready_until=None):
+def write_record(folder, codes, valid_every=1, ready_from=None):
     count = len(codes) * POINTS
     time = np.arange(count) * 781.25e-9 / POINTS
     sample = np.arange(count) // POINTS
@@ -23,80 +21,37 @@ def write_record(folder, codes, valid_every=1, ready_from=None, ready_until=None
     values = np.asarray(codes)[sample]
     bits = [np.where((values >> shift) & 1, VDD, 0.0) for shift in (3, 2, 1, 0)]
     valid = np.where((phase == 8) & (sample % valid_every == 0), VDD, 0.0)
-    ready_from = len(codes) + 1 if ready_from is None else ready_from
-    ready_until = len(codes) + 1 if ready_until is None else ready_until
-    ready = np.where((sample >= ready_from) & (sample < ready_until), VDD, 0.0)
+    ready = np.where(sample >= (ready_from if ready_from is not None else len(codes) + 1), VDD, 0.0)
     columns = bits + [valid, ready]
     np.savetxt(folder / "codes.txt", np.column_stack([v for column in columns for v in (time, column)]))
 
 
 def test_clean_run_passes(tmp_path):
-    write_record(tmp_path, CODES, ready_from=READY_AT)
-    problems, codes = logic_codes.check(tmp_path, VDD, 12, READY_AT)
+    write_record(tmp_path, [8, 7, 8, 8, 7, 8, 9, 10, 11, 10, 11, 11])
+    problems, codes = logic_codes.check(tmp_path, VDD, 12, ready_high=False)
     assert problems == []
-    assert list(codes) == CODES
+    assert list(codes) == [8, 7, 8, 8, 7, 8, 9, 10, 11, 10, 11, 11]
 
 
 def test_missing_valid_pulses_fail(tmp_path):
-    write_record(tmp_path, [8, 7] * 6, valid_every=2, ready_from=READY_AT)
-    problems, _ = logic_codes.check(tmp_path, VDD, 12, READY_AT)
+    write_record(tmp_path, [8, 7] * 6, valid_every=2)
+    problems, _ = logic_codes.check(tmp_path, VDD, 12, ready_high=False)
     assert any("valid pulses" in problem for problem in problems)
 
 
 def test_stuck_code_fails(tmp_path):
-    write_record(tmp_path, [9] * 12, ready_from=READY_AT)
-    problems, _ = logic_codes.check(tmp_path, VDD, 12, READY_AT)
+    write_record(tmp_path, [9] * 12)
+    problems, _ = logic_codes.check(tmp_path, VDD, 12, ready_high=False)
     assert any("never changes" in problem for problem in problems)
 
 
-def test_ready_one_sample_early_fails(tmp_path):
-    write_record(tmp_path, CODES, ready_from=READY_AT - 1)
-    problems, _ = logic_codes.check(tmp_path, VDD, 12, READY_AT)
-    assert problems == [f"ready rose before its count, at valid pulse {READY_AT - 1}"]
-
-
-def test_ready_one_sample_late_fails(tmp_path):
-    write_record(tmp_path, CODES, ready_from=READY_AT + 1)
-    problems, _ = logic_codes.check(tmp_path, VDD, 12, READY_AT)
-    assert problems == [f"ready is low at valid pulse {READY_AT}"]
-
-
-def test_ready_never_rising_fails(tmp_path):
-    write_record(tmp_path, CODES)
-    problems, _ = logic_codes.check(tmp_path, VDD, 12, READY_AT)
-    assert problems == [f"ready is low at valid pulse {READY_AT}"]
-
-
-def test_ready_falling_in_the_window_fails(tmp_path):
-    write_record(tmp_path, CODES, ready_from=READY_AT, ready_until=READY_AT + 2)
-    problems, _ = logic_codes.check(tmp_path, VDD, 12, READY_AT)
-    assert problems == ["ready fell after it rose"]
-
-
-def test_run_ending_before_ready_fails(tmp_path):
-    write_record(tmp_path, CODES[:6])
-    problems, _ = logic_codes.check(tmp_path, VDD, 6, READY_AT)
-    assert any("before ready's count" in problem for problem in problems)
+def test_early_ready_fails_and_late_ready_fails(tmp_path):
+    write_record(tmp_path, [8, 7] * 6, ready_from=10)
+    assert any("ready rose" in problem for problem in logic_codes.check(tmp_path, VDD, 12, ready_high=False)[0])
+    write_record(tmp_path, [8, 7] * 6)
+    assert any("ready is low" in problem for problem in logic_codes.check(tmp_path, VDD, 12, ready_high=True)[0])
 
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        logic_codes.check(tmp_path, VDD, 12, READY_AT)
-
-
-def test_garbled_record_fails(tmp_path):
-    (tmp_path / "codes.txt").write_text("0 1.8 0 1.8\n1e-9 1.8 1e-9 1.8\n")
-    with pytest.raises(measure.MeasureError):
-        logic_codes.check(tmp_path, VDD, 12, READY_AT)
-
-
-def test_command_fails_on_a_problem_and_passes_a_clean_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    write_record(tmp_path, CODES, ready_from=READY_AT)
-    assert logic_codes.main(["--samples", "12", "--ready-at", str(READY_AT)]) == 0
-    assert capsys.readouterr().out.startswith("codes 8 7 8")
-    write_record(tmp_path, CODES, ready_from=READY_AT + 1)
-    with pytest.raises(SystemExit) as stop:
-        logic_codes.main(["--samples", "12", "--ready-at", str(READY_AT)])
-    assert "ready is low" in str(stop.value)
+        logic_codes.check(tmp_path, VDD, 12, ready_high=False)

@@ -43,7 +43,7 @@ Every row of the specification at the typical corner and at its worst corner, fr
 | pd_current_27c, clock stopped (stretch, 847aa3c) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
 | dynamic_range, model (stretch, 847aa3c) | at least 78 dB | 77.43 | 76.10 (ss_hot) | not met |
 
-Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power in the table, 2.7 uW more than before the DAC's units were rotated, was taken over the four samples after the integrators are released (samples 12 to 15), while the Gm cell was still settling. The power bench now runs 36 samples and averages over the four after ready rises (samples 32 to 35), which gave 88.44 uW at tt against 89.33 uW in the old window, both from the schematic with gm_core and the kit cells extracted (runs named in Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
+Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power in the table, 2.7 uW more than before the DAC's units were rotated, was taken over the four samples after the integrators are released (samples 12 to 15), while the Gm cell was still settling. Over the four samples after ready rises (samples 32 to 35) a 36-sample record of the same deck read 88.44 uW at tt (runs named in Design failures, Gm-C front end), but that record costs about 62 CPU minutes in one run and put CI's wall time at 110 of its 120 minutes, so the bench keeps its 16-sample window and the item stands in signoff/pending (power_window). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
@@ -137,7 +137,7 @@ tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, 
 
 ## Logic in simulation
 
-The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). There the clock reaches nothing but the logic, so it is a digital source (d_source, its edges written by dc_transfer.py at the times where a 1 ns analog edge would cross half the supply) straight into d_cosim, with no analog breakpoints in idle periods; pd and cmp enter through bridges at half the supply. pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that the mapped logic gives one valid a sample, codes that move, and ready low for the first 32 samples and high from then to the end of the record. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
+The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). There the clock reaches nothing but the logic, so it is a digital source (d_source, its edges written by dc_transfer.py at the times where a 1 ns analog edge would cross half the supply) straight into d_cosim, with no analog breakpoints in idle periods; pd and cmp enter through bridges at half the supply. pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that the mapped logic gives one valid a sample, codes that move and ready low. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
 
 The feedback DAC's units are rotated by data-weighted averaging, so their mismatch is shaped by 1 - z^-1. A pointer (0 to 14) selects the run of code units that starts at it, from period 8, and advances by the code, modulo 15, at the once-a-sample edge of period 15, after the units have been used; pd clears it. The mapped logic is 221 kit cells (142 before the rotation). dc_transfer reads every unit's precharge in its 128 averaged samples and prints the spread of their use counts (unit_use_spread_0 and _1, and the larger as unit_use_spread, which the project row dwa_unit_use holds at 1 or less).
 
@@ -174,7 +174,7 @@ On a fresh machine of this project's kind, from the repository root:
 
 One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run of commit ecb03f1, against 14.8 to 15.3 s on an earlier machine and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation, and 90% of a sample's accepted time points fall in the 10 ns after a clock edge, most of them in the comparator's four decisions, whose current-limited feet let its internal nodes slew for about 17 ns, and after each of the logic's fifteen output changes a sample, since ngspice restarts from a step of a few picoseconds after every breakpoint. In dc_transfer the clock is a digital source into d_cosim; the analog clock that it replaced forced about 25 time points into every clock period. Over the four corners it moved no mean code by more than one code in 128 and no wake_us by more than one sample, and went about 1.2 times as far in the same CPU time (Design failures, Simulation cost, for the table and the profile, and for the levers that did not pay: xtrtol = 7, which moved mean codes by up to 0.023 code and put wake_us at 85.6 us at ff_hot, and the bridges' edges, the d_cosim delay, the maximum step, gear integration and the kit's body network, none worth more than 1.12 times).
 
-The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all, about a third of the cost of its former two samples with the clock and two after it, with both figures within 0.26% of theirs at every corner and at 27 C. A 12.2 ns step moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot), so the finer step stays. The power bench runs 36 samples, so that it averages after ready, and took 3747 CPU s at tt against 1715 s for its former 16 samples on the same shared machine; it is now the longest single run of CI.
+The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all, about a third of the cost of its former two samples with the clock and two after it, with both figures within 0.26% of theirs at every corner and at 27 C. A 12.2 ns step moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot), so the finer step stays. A power record of 36 samples, long enough to average after ready, took 3747 CPU s at tt against 1715 s for the present 16 samples on the same shared machine, and would be the longest single run of CI.
 
 The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's DC sweep still falls back to gmin stepping at 162 of its 165 points, about 830 Newton iterations and 90 CPU s a run at tt; the fallback goes away when the extracted gm_core's devices are written with their drains and sources as in the schematic, and returns with the schematic core once gm_bias is joined to it, and its cause is not yet found (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
 
