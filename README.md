@@ -178,4 +178,4 @@ The logic on kit cells (pdown, power) cost about 55 s a sample with its layout e
 
 The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's DC sweep still falls back to gmin stepping at 162 of its 165 points, about 830 Newton iterations and 90 CPU s a run at tt; the fallback goes away when the extracted gm_core's devices are written with their drains and sources as in the schematic, and returns with the schematic core once gm_bias is joined to it, and its cause is not yet found (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes, the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault and 15.4 beside dc_transfer), and the rest, mostly power and pdown, about 89. In the fresh-clone run of commit 847aa3c (2026-12-21), which shared the machine with other simulations, dc_transfer's transients took 247 CPU minutes (12.3 to 13.3 CPU s a sample) and the 20 runs of model_sndr 101, and the 36-sample power run alone ran for over an hour of wall time, so a clean CI run's figures are still to be recorded. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the item stands in signoff/pending with its attempts.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes, the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault and 15.4 beside dc_transfer), and the rest, mostly power and pdown, about 89. The fresh-clone run of commit 847aa3c (2026-12-21), which shared the machine with other simulations for its first hour, took 114.4 minutes and 486 CPU minutes (6865 s wall, 28,947 s user and 205 s system, as .ci/run printed them) and exited 2: gm_core ended SIGNOFF PASS, and eupnix passed 21 of its 24 rows and caught its 3 planted faults, but the flow bench did not finish within its 10-minute time-out on the loaded machine, so its three rows gave no value. There dc_transfer's transients took 247 CPU minutes (12.3 to 13.3 CPU s a sample), the 20 runs of model_sndr 101, and the 36-sample power record, since put back to 16 samples, ran 72 minutes of wall time on its own; the flow's time-out is now 30 minutes. A clean CI run's figures are still to be recorded. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the item stands in signoff/pending with its attempts.
