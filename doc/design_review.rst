@@ -306,8 +306,9 @@ in signoff/pending.
        .noise over its integration time; both enter the model. Project rows
        quantizer_decisions and dwa_unit_use.
      - model_cdac (1.005 as drawn, 0.000 with the pair's gates on vmid,
-       -1.005 with the pair crossed, scratch copies at tt); the rows above;
-       tests/test_model.py
+       -1.005 with the pair crossed, scratch copies at tt, schematic); the
+       rows above, met at every corner in the fresh-clone run of 847aa3c
+       (schematic, gm_core extracted); tests/test_model.py
    * - E15
      - CI cost 445 CPU minutes against 240.
      - costs CI time
