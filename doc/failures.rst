@@ -541,40 +541,86 @@ Power-down windows longer than needed
    signoff's deck exactly at ss_cold.
 
 Gm sweep falling back to gmin stepping
-   gm_lin's DC sweep takes about 830 Newton iterations a point (137,143 for
-   its 165 points at tt, 92.6 CPU s in a copy of the run's deck with its
-   .spiceinit), because at 162 of the 165 points the Newton iteration from the
-   previous point fails, after itl2 = 500 iterations, and the point is found
-   by dynamic gmin stepping. The cause is not yet removed, and the bench is
-   unchanged. Each of the following was tried in copies of the deck of a
-   `signoff sim` run at tt (a 17-point sweep of +/-10 mV, Sparse solver unless
-   named), and every point still fell back: ngspice's default tolerances,
-   reltol = 1e-2 with abstol = 1e-9 and vntol = 1e-4, abstol = 1e-12, itl2 =
-   2000, gmin = 1e-15, rshunt = 1e12 and 1e15, pivtol and pivrel, KLU, the
-   options as a .option line in place of the control block's option command,
-   the outputs held by fixed sources in place of the E-sources, a short
-   transient ahead of the sweep, a sweep step of 1e-12 V, and a sweep of a
-   source that drives nothing else, so that every point is the same circuit.
-   The last shows that the Newton iteration cannot converge again from a
-   converged point. Without gm_core no point falls back. The extracted gm_core
-   alone, its bias levels from ideal sources, falls back at every point, and
-   converges at every point in about 14 iterations when each transistor is
-   written with its drain and source as in the schematic. Magic writes 44 of
-   its 46 transistors the other way round (the other two are dummies with
-   every terminal on one node), which BSIM4 then evaluates in reverse mode.
-   Turning all of them but one round showed which of them alone bring the
-   fallback back at every point: the eight input fingers, the two folded
-   cascodes (dp to xp), the two shunt cascodes and the two power-down clamps
-   on xp and xn, which carry no current; the x-node cascodes did so at one
-   point in 17, and the current sources, sinks, mirror and output devices not
-   at all. These are the devices of the auxiliary loop that holds each source
-   node. The schematic gm_core alone converges, but with gm_bias joined to it
-   by any one of its six lines, even pd_on, which carries no current into the
-   core, every point falls back again, and gm_bias's kit inverters replaced by
-   ideal levels changed nothing. During gmin stepping the steps near 2e-8 S
-   fail and are repeated, which suggests a node of about 50 MOhm in the loop.
-   The sweep is kept as it is until the cause is removed, because every figure
-   of the row and the model's gm_curve.txt come from it.
+   gm_lin's DC sweep took about 830 Newton iterations a point (137,143 for its
+   165 points at tt), because ngspice found 160 to 165 of the points by
+   dynamic gmin stepping. The cause is the HSPICE compatibility that signoff's
+   .spiceinit selects (ngbehavior = hsa). In that mode ngspice-45 solves every
+   point of a DC sweep as a new operating point, from the junction guesses of
+   its first iteration and limited by itl1, instead of continuing from the
+   previous point under itl2. The guesses put 0.1 V from drain to source of
+   each transistor as it is written, and Magic writes 44 of the core's 46
+   transistors with drain and source the other way round from the schematic,
+   so these start with the wrong polarity. From that start Newton's method
+   does not reach the extracted core's solution, even with itl1 = 2000, and
+   even reltol = 0.3 with vntol = 0.1 V left 13 of 17 points to gmin stepping.
+   The earlier attempts on tolerances, itl2, gmin, pivoting and the sweep's
+   steps could not help, because no point was ever started from the previous
+   one and itl2 bounded only the gmin steps. The mode is fixed when the deck is
+   read, so setting or clearing ngbehavior in the control block changes
+   nothing.
+
+   The cause shows in ngspice runs of gm_core alone with ideal bias levels, a
+   17-point sweep of +/-10 mV at tt with the bench's tolerances (2026-12-21):
+
+   ======================== =========== ============== ==========
+   core                     ngbehavior  points by gmin iterations
+   ======================== =========== ============== ==========
+   extracted                hsa         17             17,207
+   extracted                not set     3              4,119
+   extracted, turned round  hsa         0              238
+   extracted, turned round  not set     0              46
+   ======================== =========== ============== ==========
+
+   Turned round, the core converges from the junction guesses in 14
+   iterations a point, and without the compatibility mode it continues from
+   the previous point in 2.7.
+
+   The bench now gives every point a start by .nodeset on the six nodes of the
+   auxiliary loops: the source nodes sp and sn at 1.15 V, the input drains dp
+   and dn at 0.25 V and the shunt gates xp and xn at 0.78 V. The nodesets hold
+   these nodes only in the first iterations of each point and are then
+   released, so the solution is the circuit's own. At zero input the source
+   nodes sit at 0.72 V (ff_hot) to 1.06 V (ss_cold). Starts above the solution
+   converge and starts well below it do not. From 0.89 V, 164 of the 165
+   ss_cold points fell back, and from 0.92 and 0.95 V runs stopped after 94
+   and 89 points had fallen back. Each point stops within the tolerances at a
+   place that depends on its start. At reltol = 1e-6, starts at the typical
+   levels moved idiff by up to 2.1 pA and gm_dev_pct by 0.0073 percentage
+   points at ss_hot, so the bench now runs at reltol = 1e-9 and vntol = 1e-12
+   V.
+
+   Before (commit 810f348) and after, from `signoff sim signoff/eupnix.toml
+   gm_lin --corner C` on 2026-12-21, gm_core extracted and the bias blocks
+   schematic. The corners other than tt ran with --samples 0, and the tt run
+   holds the 8 mismatch samples of gm_linearity_mismatch. The CPU seconds are
+   from ngspice reruns of the decks that `signoff sim` wrote, on a machine
+   shared with other simulations. The last two columns are the largest
+   changes over the 165 rows of gm_curve.txt and the 163 rows of gm_lin.txt:
+
+   ======= ============== ======================= =========== ===== =======
+   corner  points by gmin gm_dev_pct (%)          CPU s       idiff dev_pct
+                                                              (fA)  (pp)
+   ======= ============== ======================= =========== ===== =======
+   tt      162/0          0.00360789/0.00360425   104.5/7.0   2.0   1.1e-5
+   ss_cold 165/0          0.0190444/0.0190447     188.8/7.1   1.7   8.3e-6
+   ss_hot  165/0          0.00482976/0.00483427   102.5/8.2   2.4   9.6e-6
+   ff_hot  160/0          0.0578671/0.0578694     59.0/6.5    0.7   4.6e-6
+   ======= ============== ======================= =========== ===== =======
+
+   (before/after.) The 8 mismatch samples fell back at 163 to 165 points
+   before and at none after. Their gm_dev_pct moved by at most 5.8e-6
+   percentage points (sample 8, 0.0213449 to 0.0213507 %), idiff by at most
+   2.6 fA and the rows of gm_lin.txt by at most 1.4e-5 points. The largest of
+   the mismatch samples, the row's figure, went from 0.024294 to 0.0242898 %.
+   For the sweep's own noise, the old bench with another path of gmin steps
+   (noopiter, gminfactor = 3) moved gm_dev_pct at tt by 4.3e-6 points and
+   idiff by up to 0.67 fA, and at ss_cold a run by gmin stepping at the new
+   tolerances lies 0.75 fA from the old run and 1.7 fA from the new one. The
+   four crossed corners of corners/crossed.toml also converge at every point
+   (`signoff sim corners/crossed.toml gm_lin --corner C --samples 0`). A
+   corner whose source nodes lie above the starting level would fall back
+   again, with the same figures but slowly at these tolerances (259,169
+   iterations and 203 CPU s at ss_cold from starts at 0.89 V).
 
 Loop model
 ----------
