@@ -26,12 +26,17 @@ def inline(path, seen=()):
     return lines
 
 
-def kit_cells(lines, netlist):
-    """Subcircuits of the kit cells that the parents use and the cells' netlist lacks."""
+def kit_cells(lines, netlist, from_netlist=False):
+    """Subcircuits of the kit cells that the parents use and the cells' netlist lacks.
+
+    With from_netlist, every kit cell must be in the netlist, where signoff gives it with its layout extracted.
+    """
     defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text()))
     wanted = {name for line in lines if not line.lstrip().startswith("*") for name in KIT_CELL.findall(line)} - defined
     if not wanted:
         return []
+    if from_netlist:
+        raise SystemExit(f"the kit cells {', '.join(sorted(wanted))} are not among the bench's cells in {netlist}")
     try:
         kit = KIT_SPICE.read_text()
     except OSError as error:
@@ -65,11 +70,11 @@ def set_params(lines, params):
     return lines
 
 
-def write(bench, folder, header, netlist, params=None):
+def write(bench, folder, header, netlist, params=None, kit_from_netlist=False):
     """bench.sp after the corner's header and the cells, as run.sp in folder."""
     body = set_params(inline(ROOT / "benches" / f"{bench}.sp"), params or {})
     title, rest = body[0], body[1:]
-    deck = [title, f".include {header}", f".include {netlist}", *kit_cells(rest, netlist), *rest]
+    deck = [title, f".include {header}", f".include {netlist}", *kit_cells(rest, netlist, kit_from_netlist), *rest]
     path = folder / "run.sp"
     path.write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")

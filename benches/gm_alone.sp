@@ -31,13 +31,16 @@ voutn outn outn_hold 0
 .include netlist/gm_bias.spice
 xgm_bias ib pd vbp vpc vbc vcn pd_on vdd vss gm_bias
 xdut inp inn outp outn ib vbp vpc vbc vcn pd_on vdd vss gm_core
+* starting levels for the core's loop nodes, as in the gm_lin bench: every sweep point is solved
+* afresh, and the extracted core converges only from source nodes that start above their level
+.nodeset v(xdut.sp)=1.15 v(xdut.sn)=1.15 v(xdut.dp)=0.25 v(xdut.dn)=0.25 v(xdut.xp)=0.78 v(xdut.xn)=0.78
 
 * control
 .control
 set num_threads=1
-* the central difference needs the output currents to about 1 pA: tight tolerances, and
-* a high per-point iteration limit so that no sweep point falls back to gmin stepping
-option reltol=1e-6 abstol=1e-15 vntol=1e-9 itl2=500
+* each point stops within the tolerances at a place that depends on its start, and the central
+* difference needs the output currents to well below 1 pA, so the tolerances are tight
+option reltol=1e-9 abstol=1e-15 vntol=1e-12 itl2=500
 dc vhalf -0.1025 0.1025 0.00125
 let vin = v(inp_src, inn_src)
 let idiff = (i(voutp) - i(voutn))/2

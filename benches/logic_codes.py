@@ -1,10 +1,4 @@
-"""Checks the mapped logic's outputs in a whole-circuit run: one valid a sample, clean codes, ready as expected."""
-
-import argparse
-import os
-import sys
-from pathlib import Path
-
+"""Checks the logic's outputs in a whole-circuit run: one valid a sample, clean codes, ready as expected."""
 
 import measure
 
@@ -26,24 +20,3 @@ def check(folder, vdd, samples, ready_high):
     if not ready_high and ready.any():
         problems.append("ready rose before its count")
     return problems, codes
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--samples", type=int, required=True, help="whole samples in the run")
-    parser.add_argument("--ready", choices=["low", "high"], required=True, help="ready at the end of the run")
-    args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    try:
-        problems, codes = check(folder, vdd, args.samples, args.ready == "high")
-    except measure.MeasureError as error:
-        sys.exit(f"logic_codes: {error}")
-    print("codes " + " ".join(str(code) for code in codes))
-    if problems:
-        sys.exit("logic_codes: " + "; ".join(problems))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

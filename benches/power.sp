@@ -1,4 +1,4 @@
-active power of the whole modulator with the mapped logic
+active power of the whole modulator with the mapped logic, over the four samples after release
 
 * parameters
 .param tclk=48.828125n tsample=781.25n trelease=100n
@@ -27,13 +27,15 @@ rlegn sensor_n inn 10k
 .option klu
 .control
 set num_threads=1
-save i(vsupply) v(vdd) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
+save i(vsupply) i(vlogic) v(vdd) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
 tran 12.20703125n $&tstop
 * four whole samples after the integrators are released
 meas tran supply avg i(vsupply) from=$&tfrom to=$&tstop
+meas tran logic_supply avg i(vlogic) from=$&tfrom to=$&tstop
 meas tran level avg v(vdd) from=$&tfrom to=$&tstop
-let active_uw = -supply*level*1e6
-print active_uw
+let release_uw = -supply*level*1e6
+let logic_uw = logic_supply*level*1e6
+print release_uw logic_uw
 linearize v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
 wrdata codes.txt v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
 .endc

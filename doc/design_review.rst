@@ -314,10 +314,11 @@ in signoff/pending.
      - costs CI time
      - dc_transfer's logic clock from a digital source, the residue bench at
        trtol = 1 with steps of up to 1 ns, the planted CDAC fault on the
-       one-run row sndr_typical, pdown's shorter windows. gm_lin's sweep
-       falls back to gmin stepping at nearly every point, cause not found.
-       The whole-circuit transient is bound by its events (profile in Design
-       failures, Simulation cost).
+       one-run row sndr_typical, pdown's shorter windows, and nodesets for
+       gm_lin's and gm_alone's sweeps, which fell back to gmin stepping at
+       nearly every point because in HSPICE compatibility every point starts
+       from junction guesses. The whole-circuit transient is bound by its
+       events (profile in Design failures, Simulation cost).
      - Design failures, Simulation cost; ci_duration in signoff/pending
    * - E16
      - dc_transfer's tests only saw a model equal to the record and a correct
@@ -331,7 +332,8 @@ in signoff/pending.
      - The power bench averaged the four samples after release, with the Gm
        cell still 11% off its running values.
      - misleads row (6)
-     - A window after ready (samples 32 to 35) read 88.44 uW at tt against
-       89.33, but its 36-sample record costs about 62 CPU minutes and put
-       CI's wall time near its limit, so it is not adopted yet.
-     - power_window in signoff/pending
+     - The 16 samples on kit cells run beside 48 with the logic in d_cosim,
+       and their total over samples 12 to 15 is moved by the analog part's
+       change from there to the 16 samples after ready (32 to 47). The
+       analog part shows no settling trend (57.67 against 57.70 uW).
+     - power (row (6)); tests/test_power.py

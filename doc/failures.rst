@@ -118,21 +118,45 @@ Gm cell in a second excursion at release in the whole circuit
    spare, and the item stays in signoff/pending (gm_wake_whole_circuit).
 
 Active power averaged while the front end settled
-   The power bench averages the supply over the four samples after the
+   The power bench averaged the supply over the four samples after the
    integrators' release (samples 12 to 15 after pd falls), while the Gm
    cell's nodes are still 11% off their running values (the note above). A
-   36-sample record averaged over the four after ready rises (samples 32 to
-   35), with a post check that required ready low at the first 32 valid
-   pulses and high from the 33rd to the end. The old window read 89.334 uW at
-   tt (`signoff sim signoff/eupnix.toml power --corner tt`, commit 2e3a2f2,
-   2026-12-20, gm_core and kit cells extracted, 1715 CPU s on the shared
-   machine of the Simulation cost notes) and the new one 88.442 uW (ngspice
-   run of the deck that `signoff sim` wrote at commit 95857bb, 2026-12-21,
-   3747 CPU s on the same machine, its post check passed). In the
-   fresh-clone run of commit 847aa3c the 36-sample record ran for 72 minutes
-   of wall time, started 39 minutes into the run, and took the spec group to
-   110 of CI's 120 minutes, so the bench went back to its 16-sample window
-   and the item stands in signoff/pending (power_window).
+   36-sample record of the same deck averaged over the four after ready rises
+   (samples 32 to 35) read 88.442 uW at tt against 89.334 uW in the old window
+   (ngspice run of the deck that `signoff sim` wrote at commit 95857bb,
+   2026-12-21, 3747 CPU s on the shared machine of the Simulation cost notes,
+   against 1715 s for 16 samples). In the fresh-clone run of commit 847aa3c
+   that record ran for 72 minutes of wall time, started 39 minutes into the
+   run, and took the spec group to 110 of CI's 120 minutes, so it was not
+   kept.
+
+   The bench now runs two records side by side. The mapped logic on kit cells
+   runs the 16 samples as before, with the logic on its own supply branch, and
+   gives the whole supply and the logic's share over samples 12 to 15. The
+   same circuit with the logic in d_cosim runs 48 samples, about a third of
+   the CPU time, and gives the analog part's supply over samples 12 to 15 and
+   over the 16 samples after ready (32 to 47). The active power is the first
+   record's total moved by the second's change between its two windows. The
+   logic's own current depends little on the codes, since every unit's up or
+   dn line toggles in every sample whatever the code, so only the analog part
+   is taken in the later window. In the first run of the new bench (`signoff
+   sim signoff/eupnix.toml power --corner tt`, 2026-12-21, before commit of the
+   change, gm_core and kit cells extracted, 2523 CPU s) both records gave the
+   codes 8, 12, 9, 12 in samples 12 to 15, and the d_cosim record's analog
+   part read 1.24 uW under the mapped one's (57.67 against 58.91 uW). The two
+   records differ only in what drives the kit-cell switch drivers (kit gates,
+   or bridges with 0.3 ns edges from ideal sources), so the offset is that
+   drive's, and it cancels in the change. A copy of the
+   d_cosim deck that printed every sample's analog power (samples 8 to 47)
+   showed no settling trend: the samples spread by 0.45 uW rms after sample
+   11, 57.67 uW over samples 12 to 15 against 57.70 over 32 to 47. So the
+   0.89 uW between the two windows of the 36-sample record is not the front
+   end's settling. That record does not separate the logic from the analog
+   part, and over four samples each window carries the codes' spread. With
+   the window of 16 samples after ready the bench read 89.364 uW at tt, the
+   mapped record's 89.338 uW moved by +0.026 uW (`signoff sim
+   signoff/eupnix.toml power --corner tt`, 2026-12-21, 2660 CPU s on this
+   machine with little else running).
 
 Common-mode offset of 30 to 50 mV
    The cmfb mirror units had different widths, which fall in different model
@@ -621,6 +645,15 @@ Gm sweep falling back to gmin stepping
    corner whose source nodes lie above the starting level would fall back
    again, with the same figures but slowly at these tolerances (259,169
    iterations and 203 CPU s at ss_cold from starts at 0.89 V).
+
+   gm_alone, the core's own row in the Gm core's configuration, sweeps the
+   core alone in the same way and takes the same starts and tolerances. In
+   `signoff sim signoff/gm_core.toml gm_alone --corner C` (2026-12-21) no
+   point fell back at any corner, where each log of the fresh-clone run of
+   commit 847aa3c holds 320 to 330 lines of gmin stepping. gm_dev_pct moved
+   by at most 6.5e-6 percentage points (tt, 0.00383872 to 0.0038452 %), gm_us
+   did not move in its six digits, and idiff moved by at most 2.8 fA. Each
+   run took 3 to 5 s of wall time, against 53 to 100 s in that run.
 
 Loop model
 ----------

@@ -21,3 +21,11 @@ def test_every_kit_cell_is_simulated_with_its_layout():
     extracted = {cell["name"] for cell in config.get("cell", []) if cell.get("parasitics") == "c"}
     missing = used_kit_cells() - extracted
     assert not missing, f"kit cells without parasitics = \"c\" in signoff/eupnix.toml: {sorted(missing)}"
+
+
+def test_power_bench_holds_every_kit_cell():
+    config = tomllib.loads((ROOT / "signoff/eupnix.toml").read_text())
+    extracted = {cell["name"] for cell in config.get("cell", []) if cell.get("parasitics") == "c"}
+    power = next(bench for bench in config["bench"] if bench["name"] == "power")
+    missing = extracted - set(power["cell"])
+    assert not missing, f"kit cells missing from the power bench's cells: {sorted(missing)}"

@@ -11,7 +11,7 @@ Eupnix is the recording channel of a duty-cycled sensor hub on SKY130: a second-
 
 ## Results
 
-Every row of the specification at the typical corner and at its worst corner, from the CI run of commit ecb03f1 named below, except the rows marked (847aa3c), which are from the benches of a fresh-clone run of `bash .ci/run` on commit 847aa3c (2026-12-21, empty HOME), on a machine shared with other simulations. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown, power and the stability benches), and from the kit's plain netlist in the command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
+Every row of the specification at the typical corner and at its worst corner, from the CI run of commit ecb03f1 named below, except the rows marked (847aa3c), which are from the benches of a fresh-clone run of `bash .ci/run` on commit 847aa3c (2026-12-21, empty HOME), on a machine shared with other simulations. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown and the stability benches) and in the power bench, whose cells include every kit cell, and from the kit's plain netlist in the other command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ Every row of the specification at the typical corner and at its worst corner, fr
 | pd_current_27c, clock stopped (stretch, 847aa3c) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
 | dynamic_range, model (stretch, 847aa3c) | at least 78 dB | 77.43 | 76.10 (ss_hot) | not met |
 
-Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power in the table, 2.7 uW more than before the DAC's units were rotated, was taken over the four samples after the integrators are released (samples 12 to 15), while the Gm cell was still settling. Over the four samples after ready rises (samples 32 to 35) a 36-sample record of the same deck read 88.44 uW at tt (runs named in Design failures, Gm-C front end), but that record costs about 62 CPU minutes in one run and put CI's wall time at 110 of its 120 minutes, so the bench keeps its 16-sample window and the item stands in signoff/pending (power_window). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
+Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is the running power after ready. The power bench runs 16 samples with the mapped logic on kit cells and, beside them, 48 samples of the same circuit with the logic in d_cosim; the first record's whole supply over samples 12 to 15 is moved by the analog part's change in the second from those samples to the 16 after ready (32 to 47). At tt the mapped record reads 89.34 uW, of which the logic draws 30.43, and the analog part changes by +0.03 uW to ready (`signoff sim signoff/eupnix.toml power --corner tt`, 2026-12-21, schematic with gm_core and the kit cells extracted: 89.36 uW). The analog part shows no settling trend after release, so the 0.89 uW that a 36-sample record on kit cells once read between the two four-sample windows was not the front end's settling (Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
@@ -137,7 +137,7 @@ tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, 
 
 ## Logic in simulation
 
-The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). There the clock reaches nothing but the logic, so it is a digital source (d_source, its edges written by dc_transfer.py at the times where a 1 ns analog edge would cross half the supply) straight into d_cosim, with no analog breakpoints in idle periods; pd and cmp enter through bridges at half the supply. pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that the mapped logic gives one valid a sample, codes that move and ready low. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
+The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). There the clock reaches nothing but the logic, so it is a digital source (d_source, its edges written by dc_transfer.py at the times where a 1 ns analog edge would cross half the supply) straight into d_cosim, with no analog breakpoints in idle periods; pd and cmp enter through bridges at half the supply. pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that both of its records give one valid a sample and codes that move, with ready low through the 16 samples on kit cells and rising at sample 32 in the 48 with the logic in d_cosim. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
 
 The feedback DAC's units are rotated by data-weighted averaging, so their mismatch is shaped by 1 - z^-1. A pointer (0 to 14) selects the run of code units that starts at it, from period 8, and advances by the code, modulo 15, at the once-a-sample edge of period 15, after the units have been used; pd clears it. The mapped logic is 221 kit cells (142 before the rotation). dc_transfer reads every unit's precharge in its 128 averaged samples and prints the spread of their use counts (unit_use_spread_0 and _1, and the larger as unit_use_spread, which the project row dwa_unit_use holds at 1 or less).
 
@@ -174,8 +174,8 @@ On a fresh machine of this project's kind, from the repository root:
 
 One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run of commit ecb03f1, against 14.8 to 15.3 s on an earlier machine and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation, and 90% of a sample's accepted time points fall in the 10 ns after a clock edge, most of them in the comparator's four decisions, whose current-limited feet let its internal nodes slew for about 17 ns, and after each of the logic's fifteen output changes a sample, since ngspice restarts from a step of a few picoseconds after every breakpoint. In dc_transfer the clock is a digital source into d_cosim; the analog clock that it replaced forced about 25 time points into every clock period. Over the four corners it moved no mean code by more than one code in 128 and no wake_us by more than one sample, and went about 1.2 times as far in the same CPU time (Design failures, Simulation cost, for the table and the profile, and for the levers that did not pay: xtrtol = 7, which moved mean codes by up to 0.023 code and put wake_us at 85.6 us at ff_hot, and the bridges' edges, the d_cosim delay, the maximum step, gear integration and the kit's body network, none worth more than 1.12 times).
 
-The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all, about a third of the cost of its former two samples with the clock and two after it, with both figures within 0.26% of theirs at every corner and at 27 C. A 12.2 ns step moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot), so the finer step stays. A power record of 36 samples, long enough to average after ready, took 3747 CPU s at tt against 1715 s for the present 16 samples on the same shared machine, and would be the longest single run of CI.
+The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all, about a third of the cost of its former two samples with the clock and two after it, with both figures within 0.26% of theirs at every corner and at 27 C. A 12.2 ns step moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot), so the finer step stays. A power record of 36 samples on kit cells, long enough to average after ready, took 3747 CPU s at tt against 1715 s for 16 samples on the same shared machine. The power bench therefore keeps its 16 samples on kit cells and runs 48 samples with the logic in d_cosim beside them, at about 12 CPU s a sample, for the window after ready.
 
-The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's DC sweep still falls back to gmin stepping at 162 of its 165 points, about 830 Newton iterations and 90 CPU s a run at tt; the fallback goes away when the extracted gm_core's devices are written with their drains and sources as in the schematic, and returns with the schematic core once gm_bias is joined to it, and its cause is not yet found (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
+The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's and gm_alone's DC sweeps start every point from nodesets on the core's loop nodes. In the HSPICE compatibility that signoff's .spiceinit selects, ngspice solves every point of a DC sweep afresh from junction guesses, and from those the extracted core, whose transistors Magic writes with drain and source the other way round, converged only by gmin stepping. A gm_lin run now takes about 7 CPU s against 59 to 189 s, with gm_dev_pct within 6e-6 percentage points at every corner and seed (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
 
 dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes, the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault and 15.4 beside dc_transfer), and the rest, mostly power and pdown, about 89. The fresh-clone run of commit 847aa3c (2026-12-21), which shared the machine with other simulations for its first hour, took 114.4 minutes and 486 CPU minutes (6865 s wall, 28,947 s user and 205 s system, as .ci/run printed them) and exited 2: gm_core ended SIGNOFF PASS, and eupnix passed 21 of its 24 rows and caught its 3 planted faults, but the flow bench did not finish within its 10-minute time-out on the loaded machine, so its three rows gave no value. There dc_transfer's transients took 247 CPU minutes (12.3 to 13.3 CPU s a sample), the 20 runs of model_sndr 101, and the 36-sample power record, since put back to 16 samples, ran 72 minutes of wall time on its own; the flow's time-out is now 30 minutes. A clean CI run's figures are still to be recorded. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the item stands in signoff/pending with its attempts.
