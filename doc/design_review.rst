@@ -319,7 +319,8 @@ in signoff/pending.
        nearly every point because in HSPICE compatibility every point starts
        from junction guesses. The whole-circuit transient is bound by its
        events (profile in Design failures, Simulation cost).
-     - Design failures, Simulation cost; ci_duration in signoff/pending
+     - CI run of fa91473: 394 CPU minutes and 55.4 minutes on 8 cores;
+       Design failures, Simulation cost; ci_duration in signoff/pending
    * - E16
      - dc_transfer's tests only saw a model equal to the record and a correct
        rotation.

@@ -11,24 +11,24 @@ Eupnix is the recording channel of a duty-cycled sensor hub on SKY130: a second-
 
 ## Results
 
-Every row of the specification at the typical corner and at its worst corner, from the CI run of commit ecb03f1 named below, except the rows marked (847aa3c), which are from the benches of a fresh-clone run of `bash .ci/run` on commit 847aa3c (2026-12-21, empty HOME), on a machine shared with other simulations. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown and the stability benches) and in the power bench, whose cells include every kit cell, and from the kit's plain netlist in the other command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
+Every row of the specification at the typical corner and at its worst corner, from the CI run of commit fa91473 named below. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown and the stability benches) and in the power bench, whose cells include every kit cell, and from the kit's plain netlist in the other command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical (847aa3c) | 35 to 90 % FS | 47.61 | | met |
-| function_corners (847aa3c) | 35 to 90 % FS | 47.61 | 39.60 (ss_hot) | met |
+| function_typical | 35 to 90 % FS | 47.61 | | met |
+| function_corners | 35 to 90 % FS | 47.61 | 39.60 (ss_hot) | met |
 | (1) noise, 10 Hz to 10 kHz, estimate | at most 25 uVrms | 19.26 | 22.63 (ss_hot) | met |
 | (2) gm_linearity | at most 0.1 % | 0.0036 | 0.058 (ff_hot) | met |
 | (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.024 | met |
 | (2) gm_linearity_core, gm_core alone | at most 0.1 % | 0.0038 | 0.067 (ss_cold) | met |
-| (3) sndr, model, 4 seeds at each corner (847aa3c) | at least 66 dB | 72.63 to 76.86 | 71.58 (ss_hot, seed 2) | met |
-| (3) sndr_typical, model, nominal (project row, 847aa3c) | at least 66 dB | 77.67 | | met |
-| (4) wakeup (847aa3c) | at most 25 us | 22.30 | 23.08 (ss_cold) | met |
-| (5) pd_current, clock running (847aa3c) | at most 2 uA | 0.321 | 0.500 (ff_hot) | met |
-| (6) active_power | at most 110 uW | 89.33 | | met |
-| (7) model_agreement (847aa3c) | at most 0.3 % FS | 0.049 | 0.098 (ss_cold, ff_hot) | met |
-| dwa_unit_use, unit use spread (project row, 847aa3c) | at most 1 | 0 | 1 | met |
-| quantizer_decisions, failed checks (project row, 847aa3c) | 0 | 0 | 0 | met |
+| (3) sndr, model, 4 seeds at each corner | at least 66 dB | 72.57 to 76.98 | 71.58 (ss_hot, seed 2) | met |
+| (3) sndr_typical, model, nominal (project row) | at least 66 dB | 77.68 | | met |
+| (4) wakeup | at most 25 us | 22.30 | 23.08 (ss_cold) | met |
+| (5) pd_current, clock running | at most 2 uA | 0.321 | 0.500 (ff_hot) | met |
+| (6) active_power, after ready | at most 110 uW | 89.36 | | met |
+| (7) model_agreement | at most 0.3 % FS | 0.049 | 0.098 (ss_cold, ff_hot) | met |
+| dwa_unit_use, unit use spread (project row) | at most 1 | 0 | 1 | met |
+| quantizer_decisions, failed checks (project row) | 0 | 0 | 0 | met |
 | gm_loop_stability | at least 45 deg | 61.5 | 59.9 (ff_hot) | met |
 | cmfb_stability | at least 45 deg | 54.4 | 48.9 (ff_hot) | met |
 | ota_stability | at least 45 deg | 91.4 | 90.0 (ff_hot) | met |
@@ -40,14 +40,14 @@ Every row of the specification at the typical corner and at its worst corner, fr
 | flow_setup_slack | at least 0 ns | 1.659 | | met |
 | flow_hold_slack | at least 0 ns | 0.154 | | met |
 | flow_violations | 0 | 0 | | met |
-| pd_current_27c, clock stopped (stretch, 847aa3c) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
-| dynamic_range, model (stretch, 847aa3c) | at least 78 dB | 77.43 | 76.10 (ss_hot) | not met |
+| pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
+| dynamic_range, model (stretch) | at least 78 dB | 77.43 | 76.10 (ss_hot) | not met |
 
-Run: the CI run of commit ecb03f1 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-20), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.90% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is the running power after ready. The power bench runs 16 samples with the mapped logic on kit cells and, beside them, 48 samples of the same circuit with the logic in d_cosim; the first record's whole supply over samples 12 to 15 is moved by the analog part's change in the second from those samples to the 16 after ready (32 to 47). At tt the mapped record reads 89.34 uW, of which the logic draws 30.43, and the analog part changes by +0.03 uW to ready (`signoff sim signoff/eupnix.toml power --corner tt`, 2026-12-21, schematic with gm_core and the kit cells extracted: 89.36 uW). The analog part shows no settling trend after release, so the 0.89 uW that a 36-sample record on kit cells once read between the two four-sample windows was not the front end's settling (Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
+Run: the CI run of commit fa91473 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-21, on this 8-core machine with nothing else running), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.85% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is the running power after ready. The power bench runs 16 samples with the mapped logic on kit cells and, beside them, 48 samples of the same circuit with the logic in d_cosim; the first record's whole supply over samples 12 to 15 is moved by the analog part's change in the second from those samples to the 16 after ready (32 to 47). At tt the mapped record reads 89.34 uW, of which the logic draws 30.43, and the analog part changes by +0.03 uW to ready (the same figures in this run and in a `signoff sim signoff/eupnix.toml power --corner tt` before it, schematic with gm_core and the kit cells extracted). The analog part shows no settling trend after release, so the 0.89 uW that a 36-sample record on kit cells once read between the two four-sample windows was not the front end's settling (Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
 
 The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
 
-Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.998 at tt (0.984 to 1.006 over the corners, run of 847aa3c, at the residue bench's present step) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.4% (tt), 22.9% (ss_cold), 10.4% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 1.9 us to spare (23.08 us at ss_cold in the run of 847aa3c; 2.7 us before the clock of dc_transfer became a digital source, Design failures, Simulation cost).
+Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.998 at tt (0.984 to 1.006 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.5% (tt), 22.8% (ss_cold), 10.5% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 1.9 us to spare (23.08 us at ss_cold; 2.7 us before the clock of dc_transfer became a digital source, Design failures, Simulation cost).
 
 The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 100 fF DAC unit draws about 0.07% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md), 90% of the seeds reach 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
 
@@ -172,10 +172,10 @@ On a fresh machine of this project's kind, from the repository root:
 
 ## Simulation cost
 
-One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run of commit ecb03f1, against 14.8 to 15.3 s on an earlier machine and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation, and 90% of a sample's accepted time points fall in the 10 ns after a clock edge, most of them in the comparator's four decisions, whose current-limited feet let its internal nodes slew for about 17 ns, and after each of the logic's fifteen output changes a sample, since ngspice restarts from a step of a few picoseconds after every breakpoint. In dc_transfer the clock is a digital source into d_cosim; the analog clock that it replaced forced about 25 time points into every clock period. Over the four corners it moved no mean code by more than one code in 128 and no wake_us by more than one sample, and went about 1.2 times as far in the same CPU time (Design failures, Simulation cost, for the table and the profile, and for the levers that did not pay: xtrtol = 7, which moved mean codes by up to 0.023 code and put wake_us at 85.6 us at ff_hot, and the bridges' edges, the d_cosim delay, the maximum step, gear integration and the kit's body network, none worth more than 1.12 times).
+One sample (781.25 ns) of the whole circuit with the logic in d_cosim cost 10.5 to 11.3 CPU seconds with the KLU solver in the CI run of commit ecb03f1 (12.5 to 13.1 s in that of commit fa91473, where 12 to 14 processes shared the 8 cores for most of the run), against 14.8 to 15.3 s on an earlier machine and 18.8 s on the Sparse solver before. About three quarters of it is device evaluation, and 90% of a sample's accepted time points fall in the 10 ns after a clock edge, most of them in the comparator's four decisions, whose current-limited feet let its internal nodes slew for about 17 ns, and after each of the logic's fifteen output changes a sample, since ngspice restarts from a step of a few picoseconds after every breakpoint. In dc_transfer the clock is a digital source into d_cosim; the analog clock that it replaced forced about 25 time points into every clock period. Over the four corners it moved no mean code by more than one code in 128 and no wake_us by more than one sample, and went about 1.2 times as far in the same CPU time (Design failures, Simulation cost, for the table and the profile, and for the levers that did not pay: xtrtol = 7, which moved mean codes by up to 0.023 code and put wake_us at 85.6 us at ff_hot, and the bridges' edges, the d_cosim delay, the maximum step, gear integration and the kit's body network, none worth more than 1.12 times).
 
 The logic on kit cells (pdown, power) cost about 55 s a sample with its layout extracted on the earlier machine. pdown runs at a 1 ns step and in whole clock periods: four to warm up, eight averaged with the clock running (ipd_ua), one left out after the clock stops and four averaged with it stopped (ipd_clock_stopped_ua), 17 periods (830 ns) in all, about a third of the cost of its former two samples with the clock and two after it, with both figures within 0.26% of theirs at every corner and at 27 C. A 12.2 ns step moved ipd_ua by up to 2% (0.486 against 0.495 uA at ff_hot), so the finer step stays. A power record of 36 samples on kit cells, long enough to average after ready, took 3747 CPU s at tt against 1715 s for 16 samples on the same shared machine. The power bench therefore keeps its 16 samples on kit cells and runs 48 samples with the logic in d_cosim beside them, at about 12 CPU s a sample, for the window after ready.
 
 The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's and gm_alone's DC sweeps start every point from nodesets on the core's loop nodes. In the HSPICE compatibility that signoff's .spiceinit selects, ngspice solves every point of a DC sweep afresh from junction guesses, and from those the extracted core, whose transistors Magic writes with drain and source the other way round, converged only by gmin stepping. A gm_lin run now takes about 7 CPU s against 59 to 189 s, with gm_dev_pct within 6e-6 percentage points at every corner and seed (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. In the CI run of commit ecb03f1 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-20) the whole run took 71.0 minutes and 445.5 CPU minutes on this 8-core machine; .ci/run prints both. Of that, dc_transfer's transients took about 214 CPU minutes, the model's block benches 143 (77.5 in the 20 runs of model_sndr, 50.3 in the 16 runs of the planted CDAC fault and 15.4 beside dc_transfer), and the rest, mostly power and pdown, about 89. The fresh-clone run of commit 847aa3c (2026-12-21), which shared the machine with other simulations for its first hour, took 114.4 minutes and 486 CPU minutes (6865 s wall, 28,947 s user and 205 s system, as .ci/run printed them) and exited 2: gm_core ended SIGNOFF PASS, and eupnix passed 21 of its 24 rows and caught its 3 planted faults, but the flow bench did not finish within its 10-minute time-out on the loaded machine, so its three rows gave no value. There dc_transfer's transients took 247 CPU minutes (12.3 to 13.3 CPU s a sample), the 20 runs of model_sndr 101, and the 36-sample power record, since put back to 16 samples, ran 72 minutes of wall time on its own; the flow's time-out is now 30 minutes. A clean CI run's figures are still to be recorded. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, and the item stands in signoff/pending with its attempts.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. The CI run of commit fa91473 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-21, this 8-core machine with nothing else running) took 55.4 minutes and 394 CPU minutes (3321 s wall, 23,416 s user and 218 s system, as .ci/run printed them), with both configurations at SIGNOFF PASS. Of that, dc_transfer's transients took 247 CPU minutes (12.5 to 13.1 CPU s a sample) and its model blocks 7, the 20 runs of model_sndr 63, the power bench 39 (both of its records), and the rest, mostly pdown, gm_lin, the residue bench, the faults and the flow, about 38. dc_transfer's four runs set the wall time (49 minutes each, side by side), and the power bench, which started 17 minutes into the spec group, ran for 36 minutes. The earlier clean run, of commit ecb03f1 (2026-12-20), took 71.0 minutes and 445.5 CPU minutes, with model_sndr's block benches at 77.5 CPU minutes and the planted CDAC fault's 16 runs at 50.3, before the one-run row sndr_typical and gm_lin's nodesets. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, because dc_transfer's 1,152 whole-circuit samples alone cost about 247 CPU minutes, and the item stands in signoff/pending with its attempts.
