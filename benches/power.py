@@ -15,7 +15,7 @@ import blocks  # noqa: E402
 
 RECORD = 16
 SETTLED = 48
-# the logic's ready count, where power_cosim.sp's window after ready starts
+# the logic's ready count, where the window after ready starts
 READY = 32
 
 
@@ -50,7 +50,8 @@ def main():
     cells.mkdir(parents=True, exist_ok=True)
     cosim.mkdir(parents=True, exist_ok=True)
     runs = [deck.write("power", cells, header, netlist, kit_from_netlist=True),
-            deck.write("power_cosim", cosim, header, netlist, {"samples": SETTLED}, kit_from_netlist=True)]
+            deck.write("power_cosim", cosim, header, netlist, {"samples": SETTLED, "ready_samples": READY},
+                       kit_from_netlist=True)]
     (cosim / "clock.txt").write_text(clock_stimulus(RELEASE + (SETTLED + 1) * SAMPLE))
     seconds = deck.run(*runs)
 

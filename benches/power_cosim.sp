@@ -2,10 +2,10 @@ active power of the modulator's analog part with its logic in d_cosim, after rel
 
 * parameters
 .param tclk=48.828125n tsample=781.25n trelease=100n
-.param samples=48
+.param samples=48 ready_samples=32
 .param tstop={trelease + samples*tsample}
 .param trelease_window={trelease + 12*tsample}
-.param tready_window={trelease + 32*tsample}
+.param tready_window={trelease + ready_samples*tsample}
 .csparam tstop={tstop}
 .csparam trelease_window={trelease_window}
 .csparam trelease_end={trelease_window + 4*tsample}

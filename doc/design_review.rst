@@ -336,5 +336,8 @@ in signoff/pending.
      - The 16 samples on kit cells run beside 48 with the logic in d_cosim,
        and their total over samples 12 to 15 is moved by the analog part's
        change from there to the 16 samples after ready (32 to 47). The
-       analog part shows no settling trend (57.67 against 57.70 uW).
-     - power (row (6)); tests/test_power.py
+       analog part shows no settling trend (57.67 against 57.70 uW, a copy
+       of the d_cosim deck that printed every sample, schematic with gm_core
+       extracted).
+     - power (row (6)), 89.36 uW at tt in the CI run of fa91473;
+       tests/test_power.py

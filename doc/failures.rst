@@ -147,7 +147,8 @@ Active power averaged while the front end settled
    records differ only in what drives the kit-cell switch drivers (kit gates,
    or bridges with 0.3 ns edges from ideal sources), so the offset is that
    drive's, and it cancels in the change. A copy of the
-   d_cosim deck that printed every sample's analog power (samples 8 to 47)
+   d_cosim deck that printed every sample's analog power (samples 8 to 47,
+   ngspice run with that run's cells)
    showed no settling trend: the samples spread by 0.45 uW rms after sample
    11, 57.67 uW over samples 12 to 15 against 57.70 over 32 to 47. So the
    0.89 uW between the two windows of the 36-sample record is not the front
@@ -648,7 +649,8 @@ Gm sweep falling back to gmin stepping
 
    gm_alone, the core's own row in the Gm core's configuration, sweeps the
    core alone in the same way and takes the same starts and tolerances. In
-   `signoff sim signoff/gm_core.toml gm_alone --corner C` (2026-12-21) no
+   `signoff sim signoff/gm_core.toml gm_alone --corner C` (2026-12-21, the
+   core extracted, its bias levels from the schematic references) no
    point fell back at any corner, where each log of the fresh-clone run of
    commit 847aa3c holds 320 to 330 lines of gmin stepping. gm_dev_pct moved
    by at most 6.5e-6 percentage points (tt, 0.00383872 to 0.0038452 %), gm_us

@@ -34,12 +34,14 @@ def fake_runs(tmp_path, monkeypatch):
             "power_cosim": "analog_release_uw = 61.0\nanalog_ready_uw = 58.5\n"}
     ready_from = {"power": 32, "power_cosim": 32}
     written = {}
+    given = {}
 
     def write(bench, folder, header, netlist, params=None, kit_from_netlist=False):
         assert kit_from_netlist
         path = folder / "run.sp"
         path.write_text("")
         written[path] = bench
+        given[bench] = params
         return path
 
     def run(*decks):
@@ -54,7 +56,7 @@ def fake_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(deck, "corner", lambda: (tmp_path / "header", tmp_path / "netlist", tmp_path))
     monkeypatch.setattr(deck, "write", write)
     monkeypatch.setattr(deck, "run", run)
-    return logs, ready_from
+    return logs, ready_from, given
 
 
 def figures(text):
@@ -63,6 +65,8 @@ def figures(text):
 
 def test_settling_moves_the_release_total(fake_runs, capsys):
     assert power.main() == 0
+    # the d_cosim deck's window after ready starts at the count that the record is checked against
+    assert fake_runs[2]["power_cosim"] == {"samples": power.SETTLED, "ready_samples": power.READY}
     printed = figures(capsys.readouterr().out)
     assert printed["active_uw"] == pytest.approx(87.5)
     assert printed["settling_uw"] == pytest.approx(-2.5)
@@ -76,21 +80,21 @@ def test_settling_upward_adds():
 
 
 def test_missing_figure_fails(fake_runs):
-    logs, _ = fake_runs
+    logs, _, _ = fake_runs
     logs["power_cosim"] = "analog_release_uw = 61.0\n"
     with pytest.raises(measure.MeasureError):
         power.main()
 
 
 def test_garbled_figure_fails(fake_runs):
-    logs, _ = fake_runs
+    logs, _, _ = fake_runs
     logs["power"] = "release_uw = nan\nlogic_uw = 30.0\n"
     with pytest.raises(measure.MeasureError):
         power.main()
 
 
 def test_ready_in_the_short_record_fails(fake_runs):
-    _, ready_from = fake_runs
+    _, ready_from, _ = fake_runs
     ready_from["power"] = 12
     with pytest.raises(measure.MeasureError):
         power.main()
@@ -98,7 +102,7 @@ def test_ready_in_the_short_record_fails(fake_runs):
 
 @pytest.mark.parametrize("sample", [31, 33, 60])
 def test_ready_off_its_count_in_the_settled_record_fails(fake_runs, sample):
-    _, ready_from = fake_runs
+    _, ready_from, _ = fake_runs
     ready_from["power_cosim"] = sample
     with pytest.raises(measure.MeasureError):
         power.main()
