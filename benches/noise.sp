@@ -1,4 +1,4 @@
-Input-referred noise of the front end with its loads, the feedback DAC's and the sampling's kT/C
+Input-referred noise of the front end with its loads, the feedback DAC's, the sampling's and the quantizer's
 
 * parameters
 .param vcm=0.5
@@ -32,7 +32,8 @@ xdac_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xsar_standin_p outp vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 xsar_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 * stand-in for the residue ota's bias diode
-xib_sar_standin ib_sar ib_sar vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vib_sar_sense ib_sar ib_sar_d 0
+xib_sar_standin ib_sar_d ib_sar_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * the loop holds the node's differential level, which a mismatch offset would otherwise drive to a rail;
 * this conductance does it at DC alone, through a pole far below 10 Hz
@@ -58,6 +59,36 @@ xunit vmid vmid up upb dn dnb dump dumpb vdd vss dac_unit
 * plate capacitance probes, at zero except in their own ac run
 iplatep vss xunit.platep dc 0 ac 0
 iplaten vss xunit.platen dc 0 ac 0
+
+* quantizer, held in one state of the sample at a time
+* its input, mid level and bias are noiseless copies, so that .noise at its nodes holds its own devices alone
+eqin qin 0 vmid 0 1
+eqmid qmid 0 vmid 0 1
+fqib 0 qib vib_sar_sense 1
+vqsamp_src qsamp_src 0 0
+vqrs_src qrs_src 0 0
+vqinteg_src qinteg_src 0 0
+vqrsttop_src qrsttop_src 0 0
+vqlow qlow 0 0
+vqhigh qhigh 0 {vdd}
+rqsamp qsamp_src qsamp 1k
+rqrs qrs_src qrs 1k
+rqinteg qinteg_src qinteg 1k
+rqrsttop qrsttop_src qrsttop 1k
+xq qin qin qsamp qhigh qlow qlow qlow qlow qrs qinteg qrsttop qlow qcmp qmid qib qlow vdd vss nssar
+* 1 TOhm holds the floating plates and the residue integrator at their levels for the operating point;
+* their own noise above 1 kHz is under 0.1% of the kT/C that they bleed
+rqtopp xq.topp qmid 1e12
+rqtopn xq.topn qmid 1e12
+rqrsp xq.xcdac.rsp qmid 1e12
+rqrsn xq.xcdac.rsn qmid 1e12
+rqintp xq.intp xq.sump 1e12
+rqintn xq.intn xq.sumn 1e12
+* capacitance probes, at zero except in their own ac run
+iqtop vss xq.topp dc 0 ac 0
+iqrs xq.xcdac.rsn xq.xcdac.rsp dc 0 ac 0
+iqint xq.sumn xq.sump dc 0 ac 0
+.include netlist/nssar.spice
 
 * kT at the corner's temperature, in zJ
 bkt kt 0 v = 1.380649e-2 * (temper + 273.15)
@@ -189,6 +220,43 @@ set vsq_dump_p = "$&onoise_total"
 noise v(xunit.platen, vmid) vsig dec 10 1k 100g 1
 set vsq_dump_n = "$&onoise_total"
 
+* quantizer: top plates' capacitance a side, residue capacitor and residue integrator, differential
+alter iqtop acmag=1
+ac lin 1 10meg 10meg
+let ctop = imag(1 / v(xq.topp)) / (2 * pi * 10e6)
+set ctop = "$&ctop"
+alter iqtop acmag=0
+alter iqrs acmag=1
+ac lin 1 10meg 10meg
+let crs = imag(1 / v(xq.xcdac.rsp, xq.xcdac.rsn)) / (2 * pi * 10e6)
+set crs = "$&crs"
+alter iqrs acmag=0
+alter iqint acmag=1
+ac lin 1 100k 100k
+let cint_sar = abs(imag(1 / v(xq.intp, xq.intn))) / (2 * pi * 100e3)
+set cint_sar = "$&cint_sar"
+alter iqint acmag=0
+
+* quantizer, noise frozen as each switch opens
+* the top plates' sample adds to the decisions and the residue alike, the residue capacitor's reaches the
+* residue integrator scaled by crs / cint_sar, and the charge that the residue capacitor keeps as the
+* integrate switches open is missing from the integrator and is shared into the next sample's residue;
+* the residue integrator's own noise while it holds adds to the decisions alone, so the residue shapes it
+alter vqsamp_src dc=$&vsupply
+noise v(xq.topp, xq.topn) vsig dec 10 1k 100g 1
+set vsq_top = "$&onoise_total"
+alter vqsamp_src dc=0
+alter vqrs_src dc=$&vsupply
+noise v(xq.xcdac.rsp, xq.xcdac.rsn) vsig dec 10 1k 100g 1
+set vsq_share = "$&onoise_total"
+alter vqrs_src dc=0
+alter vqinteg_src dc=$&vsupply
+noise v(xq.xcdac.rsp, xq.xcdac.rsn) vsig dec 10 1k 100g 1
+set vsq_integ = "$&onoise_total"
+alter vqinteg_src dc=0
+noise v(xq.intp, xq.intn) vsig dec 10 1k 100g 1
+set vsq_hold = "$&onoise_total"
+
 * Gm, with the integrating node shorted by the reset switch
 alter vrst_src dc=$&vsupply
 tf v(outp, outn) vsig
@@ -208,14 +276,36 @@ let qsq_dac = units * ($cplate_p^2 * ($vsq_pre_p + $vsq_dump_p) + $cplate_n^2 * 
 let irn_dac = sqrt(qsq_dac / 4) / ($gm * tsample) / sqrt(osr)
 let irn_samp = sqrt(2 * 2 * kt * csample / 4) / ($gm * tsample) / sqrt(osr)
 
+* quantizer's noise referred to the input
+* an error at the decision returns through the leaky outer loop as (c_dac + c_top) / (2 Gm T) of input a sample;
+* the integrate part is taken in band, where the next sample's sharing returns all but ctop / 2 / (ctop / 2 + crs) of it
+let cdac = units * ($cplate_p + $cplate_n) / 2
+let quant_top = sqrt($vsq_top)
+let quant_share = sqrt($vsq_share) * $crs / $cint_sar
+let quant_kept = sqrt($vsq_integ) * $crs / $cint_sar
+let quant_carry = $crs / ($ctop / 2 + $crs)
+let quant_integ = quant_kept * (1 - quant_carry)
+let sigma_q = sqrt(quant_top^2 + quant_share^2 + quant_integ^2)
+let irn_quant = sigma_q * (cdac + $ctop) / (2 * $gm * tsample) / sqrt(osr)
+
 * results
 let gm_us = $gm * 1e6
 let cplate_ff = ($cplate_p + $cplate_n) / 2 * 1e15
 let irn_front_uvrms = $irn_front * 1e6
 let irn_dac_uvrms = irn_dac * 1e6
 let irn_samp_uvrms = irn_samp * 1e6
-let irn_uvrms = sqrt($irn_front^2 + irn_dac^2 + irn_samp^2) * 1e6
-print gm_us cplate_ff irn_front_uvrms irn_dac_uvrms irn_samp_uvrms irn_uvrms
+let ctop_ff = $ctop * 1e15
+let crs_ff = $crs * 1e15
+let cint_sar_ff = $cint_sar * 1e15
+let quant_top_uv = quant_top * 1e6
+let quant_share_uv = quant_share * 1e6
+let quant_integ_uv = quant_integ * 1e6
+let quant_kept_uv = quant_kept * 1e6
+let quant_hold_uv = sqrt($vsq_hold) * 1e6
+let irn_quant_uvrms = irn_quant * 1e6
+let irn_uvrms = sqrt($irn_front^2 + irn_dac^2 + irn_samp^2 + irn_quant^2) * 1e6
+print gm_us cplate_ff ctop_ff crs_ff cint_sar_ff quant_top_uv quant_share_uv quant_integ_uv quant_kept_uv quant_carry quant_hold_uv
+print irn_front_uvrms irn_dac_uvrms irn_samp_uvrms irn_quant_uvrms irn_uvrms
 .endc
 
 .end

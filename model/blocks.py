@@ -70,7 +70,8 @@ BENCHES = {
     "model_cdac": ["step3_mv", "step2_mv", "step1_mv", "step0_mv", "offset_mv", "residue_weight"],
     "comparator_noise": ["comparator_tint_ns", "comparator_noise_uvrms"],
     "model_dac_units": [f"unit{k}_ff" for k in range(1, 16)],
-    "noise": ["irn_front_uvrms", "irn_dac_uvrms", "irn_samp_uvrms"],
+    "noise": ["irn_front_uvrms", "irn_dac_uvrms", "irn_samp_uvrms", "quant_top_uv", "quant_share_uv",
+              "quant_kept_uv", "quant_carry", "quant_hold_uv"],
 }
 
 
@@ -139,10 +140,19 @@ def read(runs, shaping="dwa"):
         comparator_noise = found["comparator_noise_uvrms"] * 1e-6
 
     noise_psd, sampled = (), 0.0
+    quantizer = {"top_noise": 0.0, "share_noise": 0.0, "integ_noise": 0.0, "integ_carry": 0.0}
     if "noise" in results:
+        found = results["noise"]
         frequency, density = named_table(folder["noise"] / "noise_density.txt", "density_nv")
         noise_psd = (frequency, (density * 1e-9) ** 2)
-        sampled = 1e-6 * np.hypot(results["noise"]["irn_dac_uvrms"], results["noise"]["irn_samp_uvrms"])
+        sampled = 1e-6 * np.hypot(found["irn_dac_uvrms"], found["irn_samp_uvrms"])
+        if not 0 <= found["quant_carry"] < 1:
+            raise BlockError(f"noise: a carried part of {found['quant_carry']}, outside 0 to 1")
+        quantizer = {"top_noise": found["quant_top_uv"] * 1e-6, "share_noise": found["quant_share_uv"] * 1e-6,
+                     "integ_noise": found["quant_kept_uv"] * 1e-6, "integ_carry": found["quant_carry"]}
+
+        # the residue integrator's noise while it holds reaches the decisions alone, like the comparator's
+        comparator_noise = np.hypot(comparator_noise, cdac["residue_weight"] * found["quant_hold_uv"] * 1e-6)
 
     return Loop(
         vin_curve=vin, iout_curve=iout,
@@ -153,7 +163,7 @@ def read(runs, shaping="dwa"):
         residue_weight=cdac["residue_weight"],
         offset=cdac["offset_mv"] * 1e-3,
         comparator_noise=comparator_noise,
-        noise_psd=noise_psd, sampled_noise=sampled, shaping=shaping,
+        noise_psd=noise_psd, sampled_noise=sampled, shaping=shaping, **quantizer,
         extra={f"{bench}.{name}": value for bench, found in results.items() for name, value in found.items()},
     )
 

@@ -33,6 +33,10 @@ class Loop:
     comparator_noise: float = 0.0  # rms at the top plate, V
     noise_psd: tuple = ()          # (frequency, V^2/Hz) of the front end, input-referred
     sampled_noise: float = 0.0     # DAC and sampling kT/C, in-band input-referred rms, V
+    top_noise: float = 0.0         # quantizer's top-plate sample, rms at the top plate, V
+    share_noise: float = 0.0       # residue sharing, rms at the residue integrator, V
+    integ_noise: float = 0.0       # charge kept on the residue capacitor, rms at the residue integrator, V
+    integ_carry: float = 0.0       # part of that charge that the next sample's sharing returns
     shaping: str = "dwa"
     extra: dict = field(default_factory=dict)
 
@@ -61,23 +65,29 @@ class Loop:
 
 
 @numba.njit(cache=False)
-def _run(charge, lam, input_weight, c_sum, q_up, q_dn, steps, gain, weight, offset, decision_noise, dwa, pointer):
+def _run(charge, lam, input_weight, c_sum, q_up, q_dn, steps, gain, weight, offset, decision_noise,
+         top_noise, share_noise, integ_noise, carry, dwa, pointer):
     samples = charge.shape[0]
     codes = np.empty(samples, np.int64)
     v = 0.0
     s = 0.0
+    kept = 0.0
     units = q_up.shape[0]
     for n in range(samples):
         # SAR from the sampled node, with the integrated residue at the comparator's second pair
+        sampled = v + top_noise[n]
         decided = 0.0
         code = 0
         for bit in range(4):
             trial = decided + steps[bit] - steps[0]
-            if v + weight * s + offset + decision_noise[n, bit] >= trial:
+            if sampled + weight * s + offset + decision_noise[n, bit] >= trial:
                 code |= 1 << (3 - bit)
                 decided += steps[bit]
-        residue = v - (decided - steps[0])
-        s += gain * residue
+        residue = sampled - (decided - steps[0])
+
+        # the residue capacitor keeps a charge as the integrate switches open and returns part of it next sample
+        s += gain * residue + share_noise[n] + carry * kept - integ_noise[n]
+        kept = integ_noise[n]
         codes[n] = code
 
         # feedback charge of the selected units
@@ -103,9 +113,12 @@ def run(loop, vin, seed=1, pointer=0):
     noisy = vin + front_end_noise(loop, len(vin), rng)
     noisy += rng.standard_normal(len(vin)) * loop.sampled_noise * np.sqrt(OSR)
     decision = rng.standard_normal((len(vin), 4)) * loop.comparator_noise
+    top = rng.standard_normal(len(vin)) * loop.top_noise
+    share = rng.standard_normal(len(vin)) * loop.share_noise
+    integ = rng.standard_normal(len(vin)) * loop.integ_noise
     return _run(loop.charge_in(noisy), loop.lam, loop.input_weight, loop.c_sum, np.asarray(loop.q_up, float), np.asarray(loop.q_dn, float),
                 np.asarray(loop.steps, float), loop.residue_gain, loop.residue_weight, loop.offset, decision,
-                loop.shaping == "dwa", pointer)
+                top, share, integ, loop.integ_carry, loop.shaping == "dwa", pointer)
 
 
 def front_end_noise(loop, samples, rng):

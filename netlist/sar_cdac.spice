@@ -48,25 +48,26 @@ xbp1n bot1n g1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 xbn0n bot0n g0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp0n bot0n g0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* residue sharing
-xrsnp topp rs rsp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrspp topp rsb rsp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsnn topn rs rsn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrspn topn rsb rsn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* residue sharing, three times the minimum switch for the three times larger c_rs
+xrsnp topp rs rsp vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrspp topp rsb rsp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrsnn topn rs rsn vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xrspn topn rsb rsn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* c_rs, 36 units floating between the halves, half of them reversed so that both halves see the same bottom plate
-xcrsa rsp rsn sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=18 mult=18
-xcrsb rsn rsp sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=18 mult=18
+* c_rs, 108 units floating between the halves, half of them reversed so that both halves see the same bottom plate
+* three times the 36 units that a unity residue gain alone needs, so that its kT/C stays under the top plates'
+xcrsa rsp rsn sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=54 mult=54
+xcrsb rsn rsp sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=54 mult=54
 
 * integration, crossed so that a positive residue raises intp - intn
-xintnp rsp integ sumn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xintpp rsp integb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xintnn rsn integ sump vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xintpn rsn integb sump vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xintnp rsp integ sumn vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xintpp rsp integb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xintnn rsn integ sump vss sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xintpn rsn integb sump vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* c_int,sar, 48 units: 1% under c_rs c_top / (c_top + c_rs), which makes up for the ota's finite loop gain
-xcintp sump intp sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=48 mult=48
-xcintn sumn intn sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=48 mult=48
+* c_int,sar, 84 units: 2.8% under c_rs c_top / (c_top + c_rs), which makes up for the ota's finite loop gain
+xcintp sump intp sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=84 mult=84
+xcintn sumn intn sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05 m=84 mult=84
 
 * integrator reset
 xirstnp sump irst intp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -158,7 +158,8 @@ def block_runs(folder, extra=None):
               "c_node_ff": 14000.0, "g_node_ns": 1.0, "c_dac_ff": 1500.0, "c_top_ff": 420.0,
               "step3_mv": 200.0, "step2_mv": 100.0, "step1_mv": 50.0, "step0_mv": 25.0, "offset_mv": 2.0,
               "residue_weight": -0.97, "comparator_tint_ns": 1.5, "comparator_noise_uvrms": 1200.0,
-              "irn_front_uvrms": 19.0, "irn_dac_uvrms": 3.0, "irn_samp_uvrms": 1.8}
+              "irn_front_uvrms": 19.0, "irn_dac_uvrms": 3.0, "irn_samp_uvrms": 1.8, "quant_top_uv": 130.0,
+              "quant_share_uv": 170.0, "quant_kept_uv": 300.0, "quant_carry": 0.6, "quant_hold_uv": 500.0}
     values.update(extra or {})
     runs = {}
     for bench, names in blocks.BENCHES.items():
@@ -177,8 +178,16 @@ def block_runs(folder, extra=None):
 def test_read_gives_the_quantizer_figures_to_the_loop(tmp_path):
     model = blocks.read(block_runs(tmp_path))
     assert model.residue_weight == -0.97
-    assert model.comparator_noise == pytest.approx(1.2e-3)
+    assert model.comparator_noise == pytest.approx(np.hypot(1.2e-3, 0.97 * 0.5e-3))
     assert model.offset == pytest.approx(2e-3)
+    assert (model.top_noise, model.share_noise, model.integ_noise) == pytest.approx((130e-6, 170e-6, 300e-6))
+    assert model.integ_carry == 0.6
+
+
+@pytest.mark.parametrize("carry", [-0.1, 1.0])
+def test_read_refuses_a_carried_part_outside_zero_to_one(tmp_path, carry):
+    with pytest.raises(blocks.BlockError, match="carried part"):
+        blocks.read(block_runs(tmp_path, {"quant_carry": carry}))
 
 
 def test_read_without_the_noise_benches_leaves_the_comparator_quiet(tmp_path):
@@ -253,3 +262,40 @@ def test_dynamic_range_from_the_small_levels():
     levels = [0, -6, -20, -40, -60]
     sndr = [70, 68, 58, 38, 18]
     assert spectrum.dynamic_range_db(levels, sndr) == pytest.approx(78)
+
+
+def leaky(top_noise=0.0, integ_noise=0.0, carry=0.0):
+    """The ideal loop with the plan's charge-sharing loss: node 12.6, DAC 1.5 and top plates 0.43 of a unit."""
+    model = ideal()
+    model.c_node, model.c_dac, model.c_top = 12.6, 1.5, 0.43
+    model.q_up = np.full(15, -0.5 * model.c_sum)
+    model.q_dn = np.full(15, 0.5 * model.c_sum)
+    model.top_noise, model.integ_noise, model.integ_carry = top_noise, integ_noise, carry
+    return model
+
+
+def in_band_rms(model, count=2 ** 16, seed=3):
+    codes = loop.run(model, np.full(count + 1024, 0.31), seed=seed)[1024:]
+    power = spectrum.power_spectrum(codes)
+    top = int(loop.BAND * count * loop.SAMPLE)
+    return np.sqrt(power[spectrum.DC_BINS:top + 1].sum())
+
+
+@pytest.mark.parametrize("part", ["top", "integ"])
+def test_quantizer_noise_is_referred_as_the_noise_bench_refers_it(part):
+    # benches/noise.sp: sigma (c_dac + c_top) / (2 Gm T) a sample, in band over sqrt(OSR), and the kept
+    # charge's part times 1 - carry; here 2 Gm T is one, and with a DAC of one code a code against the leak
+    # lambda the codes follow the input as input_weight / (1 + lambda)
+    sigma, carry = 0.2, 0.6
+    model = leaky(top_noise=sigma) if part == "top" else leaky(integ_noise=sigma, carry=carry)
+    referred = sigma * (model.c_dac + model.c_top) / np.sqrt(loop.OSR)
+    if part == "integ":
+        referred *= 1 - carry
+    codes_per_input = model.input_weight / (1 + model.lam)
+    excess = np.sqrt(in_band_rms(model) ** 2 - in_band_rms(leaky()) ** 2)
+    assert excess / codes_per_input == pytest.approx(referred, rel=0.1)
+
+
+def test_kept_charge_returned_next_sample_is_noise_only_once():
+    # with all of the kept charge returned, the integrator loses it for one sample alone: first-order shaped
+    assert in_band_rms(leaky(integ_noise=0.2, carry=1.0)) < 0.2 * in_band_rms(leaky(integ_noise=0.2))
