@@ -1,6 +1,11 @@
-"""Phase margin from loop gains that a stability deck leaves in loop_gain.txt (wrdata: f, re, im per loop)."""
+"""Phase margin from loop gains that a stability deck leaves in loop_gain.txt (wrdata: f, re, im per loop).
+
+A deck that runs its loop in several load states lists their names in loop_states.txt and writes
+each state's loop gain to loop_gain_STATE.txt; the worst state's margin is then pm_deg.
+"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -61,16 +66,49 @@ def phase_margin(frequency, gain):
     return min(margins), unity
 
 
+def read_states(folder):
+    """State names from loop_states.txt, or None where the deck ran its loop in one state."""
+    path = Path(folder) / "loop_states.txt"
+    if not path.exists():
+        return None
+    names = path.read_text(errors="replace").split()
+    if not names:
+        raise LoopError(f"{path}: no state named")
+    bad = [name for name in names if not re.fullmatch(r"[a-z][a-z0-9_]*", name)]
+    if bad:
+        raise LoopError(f"{path}: {bad[0]!r} is not a state name")
+    if len(set(names)) != len(names):
+        raise LoopError(f"{path}: a state is named twice")
+    return names
+
+
+def state_margins(folder, states):
+    """Name, phase margin and unity frequency of each state, or of each loop of loop_gain.txt where states is None."""
+    if states is None:
+        loops = read_loops(Path(folder) / "loop_gain.txt")
+        return [(f"loop{index}", *phase_margin(frequency, gain)) for index, (frequency, gain) in enumerate(loops)]
+    margins = []
+    for state in states:
+        loops = read_loops(Path(folder) / f"loop_gain_{state}.txt")
+        margin, unity = min((phase_margin(frequency, gain) for frequency, gain in loops), key=lambda pair: pair[0])
+        margins.append((state, margin, unity))
+    return margins
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        loops = read_loops(folder / "loop_gain.txt")
+        states = read_states(folder)
+        margins = state_margins(folder, states)
     except LoopError as error:
         sys.exit(f"stability: {error}")
-    margins = [phase_margin(frequency, gain) for frequency, gain in loops]
-    for index, (margin, unity) in enumerate(margins):
-        print(f"loop{index}: pm {margin:.2f} deg at {unity / 1e6:.4f} MHz")
-    print(f"pm_deg = {min(margin for margin, _ in margins):.3f}")
+    for name, margin, unity in margins:
+        print(f"{name}: pm {margin:.2f} deg at {unity / 1e6:.4f} MHz")
+    if states is not None:
+        for name, margin, _ in margins:
+            print(f"pm_{name}_deg = {margin:.3f}")
+    worst = min(margins, key=lambda row: row[1])
+    print(f"pm_deg = {worst[1]:.3f}")
     return 0
 
 
