@@ -18,14 +18,15 @@ Xr_pcas vdd pcas_s vss sky130_fd_pr__res_high_po w=0.35 l=1025.03 $ 1000 kOhm
 Xmp_pcas vpc vpc pcas_s pcas_s sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ density of the load cascodes
 
 * differential difference pair, degenerated for range
+* 300 kOhm rather than 200 kOhm keeps the loop's crossover further below the load gates' pole (5 degrees more at ff_hot with the node alone)
 Xmn_a1 sense outp a1s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail in saturation at ss_cold
-Xr_a1 a1s taila vss sky130_fd_pr__res_high_po w=0.35 l=204.54 $ 200 kOhm
+Xr_a1 a1s taila vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
 Xmn_a2 vload vmid a2s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xr_a2 a2s taila vss sky130_fd_pr__res_high_po w=0.35 l=204.54 $ 200 kOhm
+Xr_a2 a2s taila vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
 Xmn_b1 sense outn b1s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail in saturation at ss_cold
-Xr_b1 b1s tailb vss sky130_fd_pr__res_high_po w=0.35 l=204.54 $ 200 kOhm
+Xr_b1 b1s tailb vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
 Xmn_b2 vload vmid b2s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xr_b2 b2s tailb vss sky130_fd_pr__res_high_po w=0.35 l=204.54 $ 200 kOhm
+Xr_b2 b2s tailb vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
 * the reference side carries the diode, so a higher common mode lowers the load current
 Xr_sense vdd sense_s vss sky130_fd_pr__res_high_po w=0.35 l=614.65 $ 600 kOhm, drop of the diode branch
 Xmp_sense sense sense sense_s sense_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances the drain of the reference side

@@ -6,14 +6,15 @@ Xgm inp inn outp outn ib_gm vbp vpc vbc vcn pd_on vdd vss gm_core
 Xcmfb outp outn vmid ib_cmfb pd vdd vss cmfb
 
 * integrating capacitor
-* four floating units of 1.5 pF give 12 pF a side for differential signals; halves swap plates for symmetry
-Xcint1 outp outn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcint2 outn outp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcint3 outp outn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcint4 outn outp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-* 0.5 pF a side to vss sets the dominant pole of the common-mode loop
-Xcgnd_p outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Xcgnd_n outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* four floating units of 1.26 pF and 2.4 pF to vss give 12.5 pF a side for differential signals; halves swap plates for symmetry
+Xcint1 outp outn sky130_fd_pr__cap_mim_m3_1 w=24.95 l=24.95
+Xcint2 outn outp sky130_fd_pr__cap_mim_m3_1 w=24.95 l=24.95
+Xcint3 outp outn sky130_fd_pr__cap_mim_m3_1 w=24.95 l=24.95
+Xcint4 outn outp sky130_fd_pr__cap_mim_m3_1 w=24.95 l=24.95
+* 2.4 pF a side to vss sets the common-mode loop's dominant pole, since the floating units carry no common mode
+* and the dac units and top plates are on the node for only 5 of the 16 periods
+Xcgnd_p outp vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 m=2 mf=2
+Xcgnd_n outn vss sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 m=2 mf=2
 
 * reset switch
 Xinv_rst rst vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
