@@ -117,6 +117,36 @@ Gm cell in a second excursion at release in the whole circuit
    noise at ss_hot (the note above). The wake-up row holds with 2.7 us to
    spare, and the item stays in signoff/pending (gm_wake_whole_circuit).
 
+Common-mode loop with the integrating node alone
+   stab_cmfb held the feedback DAC's stand-ins (15 units of 100 fF) and the
+   quantizer's top plates (0.43 pF) on each side of the integrating node at
+   all times and read 48.9 degrees at ff_hot. The floating C_INT carries no
+   common mode, and the units are on the node only while dumping (periods 15
+   and 0) and the top plates only while sampling (periods 0 to 3), so for
+   eleven periods of each sample the loop saw Xcgnd's 0.5 pF and about 0.1 pF
+   of detached switches and wires a side (95 fF at tt, model_caps less the
+   integrator alone). There its phase margin was 20.0 degrees at 1.42 MHz at
+   ff_hot, 23.8 at tt, 26.5 at ss_hot and 28.0 at ss_cold. The
+   common-mode capacitance was moved onto the node: Xcgnd is 2.4 pF a side
+   and the four floating units 1.26 pF each, so that the differential node
+   capacitance holds (c_node_ff 12.676 pF at tt before and after). That
+   alone gave 49.6 degrees at ff_hot with the node alone. The sense pair's
+   degeneration went from 200 to 300 kOhm, which lowers the crossover further
+   below the pole of the load gates and costs 2 dB of the loop's 57.6 dB at
+   ff_hot, with no change to the cmfb's current or noise (6.12 uVrms of the
+   front end at ss_hot). stab_cmfb now runs the four load states of a
+   sample, the node alone, samp, dump and both (period 0), and pm_deg is the
+   worst: 54.8 degrees at ff_hot, 59.8 at tt, 63.1 at ss_hot and 64.9 at
+   ss_cold, each with the node alone (`signoff sim` of stab_cmfb, gm_core
+   extracted). wake_gm keeps its stand-ins on the node throughout as well,
+   and with the larger Xcgnd its release error reads 7.86% at ss_cold and
+   2.15% at ss_hot, against 1.65% and 0.47% before. In a scratch copy of
+   wake_gm with the stand-ins switched by the phases, ss_cold reads 7.86%
+   before the change and 6.70% after, so the block bench's margin came from
+   the loads held on the node, and the shunt gates' slewing after the boost
+   (the note above) sets the error either way. The whole circuit reads
+   21.98% before and 22.58% after at ss_cold (`signoff sim` of dc_point).
+
 Active power averaged while the front end settled
    The power bench averaged the supply over the four samples after the
    integrators' release (samples 12 to 15 after pd falls), while the Gm
