@@ -321,6 +321,34 @@ Common-mode loop phase margin
    the phase margin 29 degrees at tt. The loads were removed and each rail
    got 0.2 pF.
 
+Quantizer noise counted nowhere
+   Row (1) held the front end, the feedback DAC and the sampling kT/C, but not
+   the quantizer's own sampled noise, which the noise-shaping SAR does not
+   shape. noise.sp now holds a copy of nssar in its sampling, sharing and
+   integrate states. As first built (C_RS of 36 units, C_INT,SAR of 48, OTA
+   at 1 uA) the quantizer's part was 10.13 uVrms at tt and 13.50 at ss_hot,
+   and the whole estimate 21.76 and 26.35 uVrms (`signoff sim` of noise on a
+   copy of the landed netlists, schematic, gm_core extracted). A first count
+   took the residue integrator's whole output noise in the integrate state
+   (595 uV at tt), which is mostly the OTA's broadband noise and not the
+   charge that the integrator keeps; the kept charge is what the residue
+   capacitor holds as the integrate switches open, and the next sample's
+   sharing returns 60% of it.
+
+Larger residue capacitors and the OTA's start
+   C_RS three times (108 units) and C_INT,SAR 84 units bring the quantizer's
+   part to 7.82 uVrms at tt and 10.10 at ss_hot. With the OTA doubled to
+   2 uA alone, the residue gain fell to 0.93 at ss_cold, since the sharing and
+   integrate switches met three times the capacitance; they are three times
+   wider now (0.98 to 1.02 over the corners). Twice the rail current
+   discharged the tail rail faster after pd, so its common mode was still
+   falling at the first strobe of sample 0 and the residue bench's 1 mV
+   decision went metastable at ff_hot. Halving the tail rail's capacitor
+   moved the same fault to tt and ss_hot and cost the common-mode loop 37
+   degrees at ff_hot (50.9 against 87.5). Both rail capacitors are now doubled with the
+   current, which keeps the loop's time constants and start as before (95
+   to 99 degrees, every decision right at every corner).
+
 Control logic in the simulator
 ------------------------------
 
