@@ -13,77 +13,77 @@ box 0 0 0 0
 # a long resistor is drawn as stripes in series, which lvs merges
 set rows {
   {
-    {mos xmn_shcp nfet 24 4 sp vcn shdp vss}
-    {mos xmn_shp nfet 80 10 shdp gp shsp vss}
-    {mos xmn_mp nfet 80 10 mdp xp msp vss}
-    {mos xmn_mcp nfet 24 4 outp vcn mdp vss}
-    {mos xmn_mcn nfet 24 4 outn vcn mdn vss}
-    {mos xmn_mn nfet 80 10 mdn xn msn vss}
-    {mos xmn_shn nfet 80 10 shdn gn shsn vss}
-    {mos xmn_shcn nfet 24 4 sn vcn shdn vss}
+    {mos xmn_shcp nfet 33.6 4 sp vcn shdp vss}
+    {mos xmn_shp nfet 112 10 shdp gp shsp vss}
+    {mos xmn_mp nfet 112 10 mdp xp msp vss}
+    {mos xmn_mcp nfet 33.6 4 outp vcn mdp vss}
+    {mos xmn_mcn nfet 33.6 4 outn vcn mdn vss}
+    {mos xmn_mn nfet 112 10 mdn xn msn vss}
+    {mos xmn_shn nfet 112 10 shdn gn shsn vss}
+    {mos xmn_shcn nfet 33.6 4 sn vcn shdn vss}
   }
   {
-    {mos xmn_kp1 nfet 8 16 dp ib kp vss}
-    {mos xmn_kn1 nfet 8 16 dn ib kn vss}
-    {mos xmn_kp2 nfet 8 16 dp ib kp vss}
-    {mos xmn_kn2 nfet 8 16 dn ib kn vss}
-    {mos xmn_kp3 nfet 8 16 dp ib kp vss}
-    {mos xmn_kn3 nfet 8 16 dn ib kn vss}
-    {mos xmn_fp nfet 8 2 xp vbc dp vss}
-    {mos xmn_fn nfet 8 2 xn vbc dn vss}
-    {mos xmn_off_xp nfet 1 1 xp pd_on vss vss}
-    {mos xmn_off_xn nfet 1 1 xn pd_on vss vss}
+    {mos xmn_kp1 nfet 11.2 16 dp ib kp vss}
+    {mos xmn_kn1 nfet 11.2 16 dn ib kn vss}
+    {mos xmn_kp2 nfet 11.2 16 dp ib kp vss}
+    {mos xmn_kn2 nfet 11.2 16 dn ib kn vss}
+    {mos xmn_kp3 nfet 11.2 16 dp ib kp vss}
+    {mos xmn_kn3 nfet 11.2 16 dn ib kn vss}
+    {mos xmn_fp nfet 11.2 2 xp vbc dp vss}
+    {mos xmn_fn nfet 11.2 2 xn vbc dn vss}
+    {mos xmn_off_xp nfet 1.4 1 xp pd_on vss vss}
+    {mos xmn_off_xn nfet 1.4 1 xn pd_on vss vss}
   }
   {
-    {res xr_s 1p41 109.76 10 {vss vss sp rs1 rs7 sn rs1 rs2 rs6 rs7 rs2 rs3 rs5 rs6 rs3 rmid rmid rs5 vss vss}}
-    {res xr_kp 0p35 129.37 1 {kp vss}}
-    {res xr_kn 0p35 129.37 1 {kn vss}}
-    {res xr_shp 0p69 161.84 1 {shsp vss}}
-    {res xr_mp 0p69 161.84 1 {msp vss}}
-    {res xr_mn 0p69 161.84 1 {msn vss}}
-    {res xr_shn 0p69 161.84 1 {shsn vss}}
-    {res xr_csp 0p35 34.25 1 {vdd csp}}
-    {res xr_csn 0p35 34.25 1 {vdd csn}}
-    {res xr_pxp1 0p35 81.88 1 {vdd pxp_1}}
-    {res xr_pxp2 0p35 81.88 1 {pxp_1 pxp_2}}
-    {res xr_pxp3 0p35 81.88 1 {pxp_2 pxp}}
-    {res xr_pxn1 0p35 81.88 1 {vdd pxn_1}}
-    {res xr_pxn2 0p35 81.88 1 {pxn_1 pxn_2}}
-    {res xr_pxn3 0p35 81.88 1 {pxn_2 pxn}}
+    {res xr_s 1p41 78.05 10 {vss vss sp rs1 rs7 sn rs1 rs2 rs6 rs7 rs2 rs3 rs5 rs6 rs3 rmid rmid rs5 vss vss}}
+    {res xr_kp 0p35 92.13 1 {kp vss}}
+    {res xr_kn 0p35 92.13 1 {kn vss}}
+    {res xr_shp 0p69 115.28 1 {shsp vss}}
+    {res xr_mp 0p69 115.28 1 {msp vss}}
+    {res xr_mn 0p69 115.28 1 {msn vss}}
+    {res xr_shn 0p69 115.28 1 {shsn vss}}
+    {res xr_csp 0p35 24.18 1 {vdd csp}}
+    {res xr_csn 0p35 24.18 1 {vdd csn}}
+    {res xr_pxp1 0p35 58.39 1 {vdd pxp_1}}
+    {res xr_pxp2 0p35 58.39 1 {pxp_1 pxp_2}}
+    {res xr_pxp3 0p35 58.39 1 {pxp_2 pxp}}
+    {res xr_pxn1 0p35 58.39 1 {vdd pxn_1}}
+    {res xr_pxn2 0p35 58.39 1 {pxn_1 pxn_2}}
+    {res xr_pxn3 0p35 58.39 1 {pxn_2 pxn}}
     {res xr_probep 5p73 1 1 {xp gp}}
     {res xr_proben 5p73 1 1 {xn gn}}
   }
   {
-    {mos xmp_dummy1 pfet 40 4 sp sp sp sp}
-    {mos xmp_inp1 pfet 40 4 dp inp sp sp}
-    {mos xmp_inn1 pfet 40 4 dn inn sn sn}
-    {mos xmp_inn2 pfet 40 4 dn inn sn sn}
-    {mos xmp_inp2 pfet 40 4 dp inp sp sp}
-    {mos xmp_inn3 pfet 40 4 dn inn sn sn}
-    {mos xmp_inp3 pfet 40 4 dp inp sp sp}
-    {mos xmp_inp4 pfet 40 4 dp inp sp sp}
-    {mos xmp_inn4 pfet 40 4 dn inn sn sn}
-    {mos xmp_dummy2 pfet 40 4 sn sn sn sn}
+    {mos xmp_dummy1 pfet 56 4 sp sp sp sp}
+    {mos xmp_inp1 pfet 56 4 dp inp sp sp}
+    {mos xmp_inn1 pfet 56 4 dn inn sn sn}
+    {mos xmp_inn2 pfet 56 4 dn inn sn sn}
+    {mos xmp_inp2 pfet 56 4 dp inp sp sp}
+    {mos xmp_inn3 pfet 56 4 dn inn sn sn}
+    {mos xmp_inp3 pfet 56 4 dp inp sp sp}
+    {mos xmp_inp4 pfet 56 4 dp inp sp sp}
+    {mos xmp_inn4 pfet 56 4 dn inn sn sn}
+    {mos xmp_dummy2 pfet 56 4 sn sn sn sn}
   }
   {
-    {mos xmp_csp1 pfet 16 8 sp vbp csp csp}
-    {mos xmp_csn1 pfet 16 8 sn vbp csn csn}
-    {mos xmp_csp2 pfet 16 8 sp vbp csp csp}
-    {mos xmp_csn2 pfet 16 8 sn vbp csn csn}
-    {mos xmp_csp3 pfet 16 8 sp vbp csp csp}
-    {mos xmp_csn3 pfet 16 8 sn vbp csn csn}
-    {mos xmp_csp4 pfet 16 8 sp vbp csp csp}
-    {mos xmp_csn4 pfet 16 8 sn vbp csn csn}
-    {mos xmp_csp5 pfet 16 8 sp vbp csp csp}
-    {mos xmp_csn5 pfet 16 8 sn vbp csn csn}
-    {mos xmp_csp6 pfet 16 8 sp vbp csp csp}
-    {mos xmp_csn6 pfet 16 8 sn vbp csn csn}
-    {mos xmp_csp7 pfet 16 8 sp vbp csp csp}
-    {mos xmp_csn7 pfet 16 8 sn vbp csn csn}
-    {mos xmp_pxp pfet 16 8 pcp vbp pxp pxp}
-    {mos xmp_pxn pfet 16 8 pcn vbp pxn pxn}
-    {mos xmp_pcp pfet 4 1 xp vpc pcp pcp}
-    {mos xmp_pcn pfet 4 1 xn vpc pcn pcn}
+    {mos xmp_csp1 pfet 22.4 8 sp vbp csp csp}
+    {mos xmp_csn1 pfet 22.4 8 sn vbp csn csn}
+    {mos xmp_csp2 pfet 22.4 8 sp vbp csp csp}
+    {mos xmp_csn2 pfet 22.4 8 sn vbp csn csn}
+    {mos xmp_csp3 pfet 22.4 8 sp vbp csp csp}
+    {mos xmp_csn3 pfet 22.4 8 sn vbp csn csn}
+    {mos xmp_csp4 pfet 22.4 8 sp vbp csp csp}
+    {mos xmp_csn4 pfet 22.4 8 sn vbp csn csn}
+    {mos xmp_csp5 pfet 22.4 8 sp vbp csp csp}
+    {mos xmp_csn5 pfet 22.4 8 sn vbp csn csn}
+    {mos xmp_csp6 pfet 22.4 8 sp vbp csp csp}
+    {mos xmp_csn6 pfet 22.4 8 sn vbp csn csn}
+    {mos xmp_csp7 pfet 22.4 8 sp vbp csp csp}
+    {mos xmp_csn7 pfet 22.4 8 sn vbp csn csn}
+    {mos xmp_pxp pfet 22.4 8 pcp vbp pxp pxp}
+    {mos xmp_pxn pfet 22.4 8 pcn vbp pxn pxn}
+    {mos xmp_pcp pfet 5.6 1 xp vpc pcp pcp}
+    {mos xmp_pcn pfet 5.6 1 xn vpc pcn pcn}
   }
 }
 set ports {inp inn outp outn ib vbp vpc vbc vcn pd_on vdd vss}
