@@ -29,27 +29,31 @@ Xr_b2 b2s tailb vss sky130_fd_pr__res_high_po w=0.35 l=204.54 $ 200 kOhm
 * the reference side carries the diode, so a higher common mode lowers the load current
 Xr_sense vdd sense_s vss sky130_fd_pr__res_high_po w=0.35 l=614.65 $ 600 kOhm, drop of the diode branch
 Xmp_sense sense sense sense_s sense_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances the drain of the reference side
-Xr_diode vdd diode_s vss sky130_fd_pr__res_high_po w=0.35 l=614.65 $ 600 kOhm, five times the load resistor
+Xr_diode vdd diode_s vss sky130_fd_pr__res_high_po w=0.35 l=614.65 $ 600 kOhm, seven times the load resistor
 Xmp_diode vload vload diode_s diode_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one load unit
 
 * 100 Ohm poly link in the load gate line; the loop-gain bench opens it and inserts its probe
 Xr_probe vload vgate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
-* degenerated cascode loads, 2.5 uA each
-Xr_lp vdd lp vss sky130_fd_pr__res_high_po w=0.35 l=122.19 $ 120 kOhm, 0.3 V against the loads' noise
-Xmp_lp1 lcp vgate lp lp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units, weak inversion, 0.15 V to saturate
+* degenerated cascode loads, 3.5 uA each
+Xr_lp vdd lp vss sky130_fd_pr__res_high_po w=0.35 l=87 $ 85.6 kOhm, 0.3 V against the loads' noise
+Xmp_lp1 lcp vgate lp lp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ seven units, weak inversion, 0.15 V to saturate
 Xmp_lp2 lcp vgate lp lp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmp_lp3 lcp vgate lp lp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmp_lp4 lcp vgate lp lp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmp_lp5 lcp vgate lp lp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmp_lcp outp vpc lcp lcp sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xr_ln vdd ln vss sky130_fd_pr__res_high_po w=0.35 l=122.19 $ 120 kOhm, 0.3 V against the loads' noise
-Xmp_ln1 lcn vgate ln ln sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five units, weak inversion, 0.15 V to saturate
+Xmp_lp6 lcp vgate lp lp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmp_lp7 lcp vgate lp lp sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmp_lcp outp vpc lcp lcp sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+Xr_ln vdd ln vss sky130_fd_pr__res_high_po w=0.35 l=87 $ 85.6 kOhm, 0.3 V against the loads' noise
+Xmp_ln1 lcn vgate ln ln sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ seven units, weak inversion, 0.15 V to saturate
 Xmp_ln2 lcn vgate ln ln sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmp_ln3 lcn vgate ln ln sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmp_ln4 lcn vgate ln ln sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmp_ln5 lcn vgate ln ln sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmp_lcn outn vpc lcn lcn sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmp_ln6 lcn vgate ln ln sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmp_ln7 lcn vgate ln ln sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmp_lcn outn vpc lcn lcn sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * power-down clamps
 Xmn_off_ib ib pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
