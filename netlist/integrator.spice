@@ -7,13 +7,13 @@ Xcmfb outp outn vmid ib_cmfb pd vdd vss cmfb
 
 * integrating capacitor
 * four floating units of 1.5 pF give 12 pF a side for differential signals; halves swap plates for symmetry
-Xcint1 outp outn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcint2 outn outp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcint3 outp outn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-Xcint4 outn outp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+Xcint1 outp outn sky130_fd_pr__cap_mim_m3_1 w=32.22 l=32.22
+Xcint2 outn outp sky130_fd_pr__cap_mim_m3_1 w=32.22 l=32.22
+Xcint3 outp outn sky130_fd_pr__cap_mim_m3_1 w=32.22 l=32.22
+Xcint4 outn outp sky130_fd_pr__cap_mim_m3_1 w=32.22 l=32.22
 * 0.5 pF a side to vss sets the dominant pole of the common-mode loop
-Xcgnd_p outp vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-Xcgnd_n outn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+Xcgnd_p outp vss sky130_fd_pr__cap_mim_m3_1 w=18.61 l=18.61
+Xcgnd_n outn vss sky130_fd_pr__cap_mim_m3_1 w=18.61 l=18.61
 
 * reset switch
 Xinv_rst rst vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_1
