@@ -55,9 +55,9 @@ xdac dacp dacn up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 * the integrator's capacitors, held at the corner's vmid through about 230 Ohm so the node is back within 0.1 mV of vmid before each dump ends
 vmeasp dacp outp 0
 vmeasn dacn outn 0
-xcint1 outp outn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 m=4 mf=4
-xcgndp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcgndn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcint1 outp outn sky130_fd_pr__cap_mim_m3_1 w=32.22 l=32.22 m=4 mf=4
+xcgndp outp 0 sky130_fd_pr__cap_mim_m3_1 w=18.61 l=18.61
+xcgndn outn 0 sky130_fd_pr__cap_mim_m3_1 w=18.61 l=18.61
 xrmidp vmid_src outp 0 sky130_fd_pr__res_high_po w=5.73 l=2.85
 xrmidn vmid_src outn 0 sky130_fd_pr__res_high_po w=5.73 l=2.85
 

@@ -26,9 +26,9 @@ xbias vdd vss pd boost vmid ib_gm ib_cmfb ib_sar bias_gen
 xdut inp inn outp outn vmid ib_gm ib_cmfb rst pd vdd vss integrator
 
 * loads
-* stand-ins: 15 DAC units of 100 fF a side while dumping, quantizer sampling 0.43 pF a side
-xdac_standin_p outp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xdac_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* stand-ins: 15 DAC units of 140 fF a side while dumping, quantizer sampling 0.43 pF a side
+xdac_standin_p outp vss sky130_fd_pr__cap_mim_m3_1 w=32.27 l=32.27
+xdac_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=32.27 l=32.27
 xsar_standin_p outp vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 xsar_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 * stand-in for the residue ota's bias diode

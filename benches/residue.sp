@@ -48,9 +48,9 @@ xrirst irst_src irst vss sky130_fd_pr__res_high_po w=0.35 l=1
 xdut vinp vinn samp b3 b2 b1 b0 cmpclk rs integ rsttop irst cmp vmid ib pd vdd vss nssar
 
 * loads
-* stand-ins for the integrating node, 14.4 pF a side
-xcint_standin_p vinp vss sky130_fd_pr__cap_mim_m3_1 w=84.7 l=84.7
-xcint_standin_n vinn vss sky130_fd_pr__cap_mim_m3_1 w=84.7 l=84.7
+* stand-ins for the integrating node, 20.0 pF a side
+xcint_standin_p vinp vss sky130_fd_pr__cap_mim_m3_1 w=99.89 l=99.89
+xcint_standin_n vinn vss sky130_fd_pr__cap_mim_m3_1 w=99.89 l=99.89
 * stand-in for the logic input on cmp
 xcmp_load cmp vss vss vdd vdd cmp_load_y sky130_fd_sc_hd__inv_1
 * stand-ins for the bias diodes of the gm cell and its common-mode loop

@@ -50,10 +50,10 @@ xref ref_inp ref_inn ref_outp ref_outn ref_vmid ref_ib_gm ref_ib_cmfb ref_rst re
 .nodeset v(xref_bias.vn)=0.45 v(xref_bias.vp)={vdd - 0.75}
 
 * loads
-* stand-ins: 15 DAC units of 100 fF a side while dumping, quantizer sampling 0.43 pF a side
+* stand-ins: 15 DAC units of 140 fF a side while dumping, quantizer sampling 0.43 pF a side
 .subckt integrator_loads outp outn ib_sar vss
-xdac_standin_p outp vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xdac_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xdac_standin_p outp vss sky130_fd_pr__cap_mim_m3_1 w=32.27 l=32.27
+xdac_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=32.27 l=32.27
 xsar_standin_p outp vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 xsar_standin_n outn vss sky130_fd_pr__cap_mim_m3_1 w=14.52 l=14.52
 * stand-in for the residue ota's bias diode
