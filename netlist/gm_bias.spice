@@ -14,26 +14,26 @@ Xmn_ref4 ib ib ref_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.
 Xr_ref ref_s vss vss sky130_fd_pr__res_high_po w=0.35 l=96.54 $ 95 kOhm
 
 * pmos reference
-* eight units on the pmos reference halve the time constant of vbp against the gates of the core's current sources
-Xmn_pbias1 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA in eight units
-Xmn_pbias2 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn_pbias3 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn_pbias4 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn_pbias5 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn_pbias6 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn_pbias7 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmn_pbias8 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xr_pbias pbias_s vss vss sky130_fd_pr__res_high_po w=0.35 l=48.27 $ 47.5 kOhm
-* unit source 0.5 uA with 0.12 V across its resistor; ss_cold leaves 0.4 V above the source node and the current source needs 0.28 V of it to stay stiff
-Xr_pref vdd pref_s vss sky130_fd_pr__res_high_po w=0.35 l=30.34 $ 30 kOhm
-Xmp_ref1 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ eight units
-Xmp_ref2 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_ref3 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_ref4 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_ref5 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_ref6 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_ref7 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_ref8 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* eight units on the pmos reference, each 1.4 times the nmos unit, keep the time constant of vbp against the gates of the core's current sources
+Xmn_pbias1 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 5.6 uA in eight units
+Xmn_pbias2 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+Xmn_pbias3 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+Xmn_pbias4 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+Xmn_pbias5 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+Xmn_pbias6 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+Xmn_pbias7 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+Xmn_pbias8 vbp ib pbias_s vss sky130_fd_pr__nfet_01v8 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+Xr_pbias pbias_s vss vss sky130_fd_pr__res_high_po w=0.35 l=34.2 $ 34.2 kOhm
+* unit source 0.7 uA with 0.12 V across its resistor; ss_cold leaves 0.4 V above the source node and the current source needs 0.28 V of it to stay stiff
+Xr_pref vdd pref_s vss sky130_fd_pr__res_high_po w=0.35 l=21.39 $ 21.8 kOhm
+Xmp_ref1 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ eight units
+Xmp_ref2 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmp_ref3 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmp_ref4 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmp_ref5 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmp_ref6 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmp_ref7 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmp_ref8 vbp vbp pref_s pref_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
 
 * x-node cascode gate, 0.32 V below vdd plus a gate-source drop
 Xr_pcas vdd pcas_s vss sky130_fd_pr__res_high_po w=0.35 l=656.69 $ 640 kOhm
