@@ -52,13 +52,13 @@ Xr_fcas fcas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=610 $ 594 kOhm
 * shunt and mirror cascode gate, cascode sources at 0.46 V
 * four units at a quarter of the resistance, because the output common mode couples into vcn through
 * the cascodes while it recovers from the wake-up
-Xr_csrc vdd csrc_s vss sky130_fd_pr__res_high_po w=0.35 l=61.41 $ 60 kOhm
-Xmp_csrc vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units
-Xmp_csrc2 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_csrc3 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmp_csrc4 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xmn_ccas vcn vcn ccas_s vss sky130_fd_pr__nfet_01v8 w=19.2 l=4 ad=5.568 as=5.568 pd=39.38 ps=39.38 $ four fifths of the cascode width at four fifths of its current
-Xr_ccas ccas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=232.5 $ 226.5 kOhm
+Xr_csrc vdd csrc_s vss sky130_fd_pr__res_high_po w=0.35 l=43.58 $ 43.4 kOhm
+Xmp_csrc vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ four units
+Xmp_csrc2 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmp_csrc3 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmp_csrc4 vcn vbp csrc_s csrc_s sky130_fd_pr__pfet_01v8_lvt w=22.4 l=8 ad=6.496 as=6.496 pd=45.38 ps=45.38
+Xmn_ccas vcn vcn ccas_s vss sky130_fd_pr__nfet_01v8 w=26.88 l=4 ad=7.7952 as=7.7952 pd=54.34 ps=54.34 $ four fifths of the cascode width at four fifths of its current
+Xr_ccas ccas_s vss vss sky130_fd_pr__res_high_po w=0.35 l=165.79 $ 162.3 kOhm
 
 * power-down clamps
 Xmn_off_ib ib pd_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
