@@ -56,6 +56,13 @@ Incomplete dump at ss_cold
    at 1.62 V and -20 C the PMOS is cut off near vmid. The NMOS is now 1.0 um
    wide, which leaves 3e-6% of a step.
 
+Dump-gate leakage after the 1.4 scaling
+   With C_u,eff raised to 140 fF and every switch 1.4 times wider, the
+   low-Vt dump NMOS of one 1.4 um finger fell into the kit's model bin for 1
+   to 3 um, which leaks more per width when off: 0.044% of a code step at
+   ff_hot against 0.024% before. Two fingers of 0.7 um stay in the narrow
+   bin and leak 0.016%.
+
 Unit charge from meas integ
    Integrating the unit's branch current with meas integ moved its charge by
    up to 1.5% with the time step (170.0 against 172.5 fC). dac_charge now
@@ -222,6 +229,17 @@ Slower wake-up from larger bias units
    Nmos bias units of W = 10, L = 20 settled the shunt gates and source nodes
    within 2 mV only 17.6 us after pd fell at ss_cold, against 12.3 us before.
    W = 8, L = 16 keeps most of the noise gain (14.3 us).
+
+Bias lines slow after the 1.4 scaling
+   With every device of the Gm core 1.4 times wider and gm_bias unchanged,
+   wake_gm on the extracted core read 3.48% at ss_cold (the shunt gates) and
+   2.94% at ss_hot (vcn), against 1.65% and 0.47% before. The vbp reference
+   and the vcn source branch now run 1.4 times wider at 1.4 times their
+   current, which gives 0.38% at ss_cold and 1.71% at ss_hot. Scaling the vbc
+   and vpc branches as well gave 2.07% at ss_hot and was not kept. At ss_hot
+   vcn is still the last node to settle, because the output common mode
+   recovers from its dip about 0.4 us later than before: the cmfb's loads
+   went from five to seven units while its sensing side kept its current.
 
 Magic's rules on the kit's own resistor
    Magic's P+poly.1a flags the generator's 5.73 um wide resistor at
