@@ -4,7 +4,7 @@ common-mode loop of the integrator, loop gain by voltage and current injection i
 .param vcm=0.5
 * stand-ins: one dac unit's c_u,eff and their count, the quantizer's top plates while sampling,
 * and the detached dump gates', sampling switches' and wires' junctions that stay on the node
-.param c_unit=100f dac_units=15 c_top=0.43p c_detached=0.1p
+.param c_unit=140f dac_units=15 c_top=0.43p c_detached=0.1p
 .func mim_side(c) {(sqrt(0.5776 + 8e15 * c) - 0.76) / 4}
 
 * supplies
