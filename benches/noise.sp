@@ -126,8 +126,10 @@ set cmfb_polys = ( $cmfb_polys _r.xdut.xcmfb.xr_sense.rbody _r.xdut.xcmfb.xr_dio
 set cmfb = ( $cmfb_polys )
 set cmfb = ( $cmfb .m.xdut.xcmfb.xmn_ref1.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_ref2.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_taila.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_tailb.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmn_pcas.msky130_fd_pr__nfet_01v8 .m.xdut.xcmfb.xmp_pcas.msky130_fd_pr__pfet_01v8_lvt )
 set cmfb = ( $cmfb .m.xdut.xcmfb.xmn_a1.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_a2.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_b1.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmn_b2.msky130_fd_pr__nfet_01v8_lvt .m.xdut.xcmfb.xmp_sense.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_diode.msky130_fd_pr__pfet_01v8_lvt )
-set cmfb = ( $cmfb .m.xdut.xcmfb.xmp_lp1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcp.msky130_fd_pr__pfet_01v8_lvt )
-set cmfb = ( $cmfb .m.xdut.xcmfb.xmp_ln1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln5.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcn.msky130_fd_pr__pfet_01v8_lvt )
+set cmfb = ( $cmfb .m.xdut.xcmfb.xmp_lp1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp5.msky130_fd_pr__pfet_01v8_lvt )
+set cmfb = ( $cmfb .m.xdut.xcmfb.xmp_lp6.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lp7.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcp.msky130_fd_pr__pfet_01v8_lvt )
+set cmfb = ( $cmfb .m.xdut.xcmfb.xmp_ln1.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln2.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln3.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln4.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln5.msky130_fd_pr__pfet_01v8_lvt )
+set cmfb = ( $cmfb .m.xdut.xcmfb.xmp_ln6.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_ln7.msky130_fd_pr__pfet_01v8_lvt .m.xdut.xcmfb.xmp_lcn.msky130_fd_pr__pfet_01v8_lvt )
 set sources = ( _rinp _rinn )
 set polys = ( $bias_polys $cmfb_polys )
 set devices = ( $bias $cmfb $sources )

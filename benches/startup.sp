@@ -31,9 +31,9 @@ xbiasc vddcs 0 pdc boostc vmidc ibgmc ibcmfbc ibsarc bias_gen
 * stand-ins for the consumers' diode-connected mirror inputs and their gate loads
 .subckt bias_loads ib_gm gmd ib_cmfb ib_sar vmid vss
 xstandin_gm_diode gmd ib_gm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstandin_gm_gate ib_gm vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5
+xstandin_gm_gate ib_gm vss sky130_fd_pr__cap_mim_m3_1 w=64.32 l=64.32
 xstandin_cmfb_diode ib_cmfb ib_cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstandin_cmfb_gate ib_cmfb vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstandin_cmfb_gate ib_cmfb vss sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9
 xstandin_sar_diode ib_sar ib_sar vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstandin_sar_gate ib_sar vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xstandin_vmid_load vmid vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

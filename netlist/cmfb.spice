@@ -5,12 +5,12 @@ Xinv_pd pd vss vss vdd vdd pd_b sky130_fd_sc_hd__inv_1
 Xinv_pdbuf pd_b vss vss vdd vdd pd_on sky130_fd_sc_hd__inv_1
 
 * bias reference
-* the drain resistor drops the reference to the tails' drain-source voltage, so the tails copy 1:2 without the 10% channel-length error
+* the drain resistor drops the reference to the tails' drain-source voltage, so the tails copy 0.7:1 without the 10% channel-length error
 Xr_ref ib ref_d vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
 Xmn_ref1 ref_d ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA in two units
 Xmn_ref2 ref_d ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmn_taila taila ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA, common mode only, so left undegenerated for headroom
-Xmn_tailb tailb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
+Xmn_taila taila ib vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=8 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 0.7 uA, common mode only, so left undegenerated for headroom
+Xmn_tailb tailb ib vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=8 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 0.7 uA
 Xmn_pcas vpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
 
 * load cascode gate, cascode sources 0.5 V below vdd
@@ -19,19 +19,19 @@ Xmp_pcas vpc vpc pcas_s pcas_s sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.
 
 * differential difference pair, degenerated for range
 * 300 kOhm rather than 200 kOhm keeps the loop's crossover further below the load gates' pole (5 degrees more at ff_hot with the node alone)
-Xmn_a1 sense outp a1s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail in saturation at ss_cold
-Xr_a1 a1s taila vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
-Xmn_a2 vload vmid a2s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xr_a2 a2s taila vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
-Xmn_b1 sense outn b1s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the tail in saturation at ss_cold
-Xr_b1 b1s tailb vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
-Xmn_b2 vload vmid b2s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xr_b2 b2s tailb vss sky130_fd_pr__res_high_po w=0.35 l=307.3 $ 300 kOhm
+Xmn_a1 sense outp a1s vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=4 ad=0.812 as=0.812 pd=5.98 ps=5.98 $ lvt keeps the tail in saturation at ss_cold
+Xr_a1 a1s taila vss sky130_fd_pr__res_high_po w=0.35 l=219.22 $ 214.3 kOhm
+Xmn_a2 vload vmid a2s vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=4 ad=0.812 as=0.812 pd=5.98 ps=5.98
+Xr_a2 a2s taila vss sky130_fd_pr__res_high_po w=0.35 l=219.22 $ 214.3 kOhm
+Xmn_b1 sense outn b1s vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=4 ad=0.812 as=0.812 pd=5.98 ps=5.98 $ lvt keeps the tail in saturation at ss_cold
+Xr_b1 b1s tailb vss sky130_fd_pr__res_high_po w=0.35 l=219.22 $ 214.3 kOhm
+Xmn_b2 vload vmid b2s vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=4 ad=0.812 as=0.812 pd=5.98 ps=5.98
+Xr_b2 b2s tailb vss sky130_fd_pr__res_high_po w=0.35 l=219.22 $ 214.3 kOhm
 * the reference side carries the diode, so a higher common mode lowers the load current
-Xr_sense vdd sense_s vss sky130_fd_pr__res_high_po w=0.35 l=614.65 $ 600 kOhm, drop of the diode branch
-Xmp_sense sense sense sense_s sense_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ balances the drain of the reference side
-Xr_diode vdd diode_s vss sky130_fd_pr__res_high_po w=0.35 l=614.65 $ 600 kOhm, seven times the load resistor
-Xmp_diode vload vload diode_s diode_s sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one load unit
+Xr_sense vdd sense_s vss sky130_fd_pr__res_high_po w=0.35 l=438.75 $ 428.6 kOhm, drop of the diode branch
+Xmp_sense sense sense sense_s sense_s sky130_fd_pr__pfet_01v8_lvt w=5.6 l=4 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ balances the drain of the reference side
+Xr_diode vdd diode_s vss sky130_fd_pr__res_high_po w=0.35 l=438.75 $ 428.6 kOhm, five times the load resistor
+Xmp_diode vload vload diode_s diode_s sky130_fd_pr__pfet_01v8_lvt w=5.6 l=4 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1.4 load units, so the gate line's pole holds against seven loads
 
 * 100 Ohm poly link in the load gate line; the loop-gain bench opens it and inserts its probe
 Xr_probe vload vgate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
