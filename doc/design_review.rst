@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and later cases came from a second reading of the
 plan (R1 to R11, S1, S2). The first circuit on transistors was then read as
 netlists, benches and waveforms (C1 to C15, and the rows after them), and
-the built design was read again in the same way (E14 to E17 so far; E1 to
-E13 are open in signoff/pending). Each
+the built design was read again in the same way (E1, E2, E12 to E17 so
+far; E3 to E11 are open in signoff/pending). Each
 finding is listed with the case that fails, its severity, the fix and the
 bench or run that covers it. Where the cover is not built yet, the item stands
 in signoff/pending.
@@ -295,6 +295,50 @@ in signoff/pending.
        nominal figures are unchanged and seed 1 reads 19.76 uVrms at tt.
      - noise; the sweep's front-end noise column, 19.07 to 20.13 uVrms at tt
        and 22.32 to 23.22 at ss_hot over 20 seeds
+   * - E1
+     - The quantizer's own sampled noise was counted nowhere: the top
+       plates' sample, the residue's sharing onto C_RS and the charge that
+       C_RS keeps as the integrate switches open reach the code unshaped by
+       the NS-SAR, suppressed in band only by the leaky outer loop. Counted
+       on the landed netlists it was 10.13 uVrms at tt and 13.50 at ss_hot,
+       and row (1)'s whole estimate 21.76 and 26.35 uVrms.
+     - breaks row (1) at ss_hot
+     - noise.sp holds a copy of nssar in each of the three states and refers
+       their noise through (C_DAC + C_top) / (2 Gm T); the model draws the
+       same noises where they enter, with 60% of the kept charge returned by
+       the next sharing. C_RS three times and C_INT,SAR 84 units, the residue
+       OTA at 2 uA with wider switches and doubled rail capacitors, and the
+       front end scaled 1.4 times (E12).
+     - noise (row (1)); tests/test_model.py checks the referral against the
+       loop model; `signoff sim` of noise after the merge: quantizer 7.33
+       uVrms at tt and 9.37 at ss_hot, whole 17.86 and 21.31 (schematic,
+       gm_core extracted)
+   * - E2
+     - stab_cmfb kept the DAC's and the top plates' stand-ins on the node at
+       all times, while the floating C_INT carries no common mode and for
+       11 of 16 periods the loop sees the node alone: 20.0 degrees at ff_hot
+       and 23.8 at tt in that state.
+     - breaks cmfb_stability
+     - 2.4 pF a side to vss with the floating units cut by half as much
+       (then scaled 1.4 times with the front end), the sense pair's
+       degeneration raised, the sensing side scaled with the loads. stab_cmfb
+       runs the node alone, with the top plates, with the dumping units and
+       with both, and prints the worst.
+     - cmfb_stability; tests/test_stability.py; `signoff sim` after the
+       merge: 54.5 degrees at ff_hot and 59.6 at tt, node alone (worst
+       state)
+   * - E12
+     - The front end's noise (22.32 uVrms at ss_hot) is mostly its bias
+       sources' and sinks' degeneration and transistors referred through
+       R_S/2, so at fixed headroom its power scales with R_S.
+     - sets row (1)'s margin and the stretch row
+     - Every width of gm_core 1.4 times and every resistor divided by 1.4
+       (R_S 142.9 kOhm), the cmfb loads seven units, C_INT, Xcgnd and the
+       DAC unit (140 fF) 1.4 times, and gm_bias's vbp and vcn branches with
+       them so that the bias lines wake as before.
+     - noise: front end 18.88 uVrms at ss_hot and 16.13 at tt (`signoff
+       sim` after the merge); signoff/gm_core.toml SIGNOFF PASS on the
+       scaled layout; dynamic_range in signoff/pending
    * - E14
      - The model fixed the comparator's residue pair at weight 1 and left out
        the comparator's noise, and no row read the residue bench's comparator
