@@ -153,6 +153,13 @@ Common-mode loop with the integrating node alone
    the loads held on the node, and the shunt gates' slewing after the boost
    (the note above) sets the error either way. The whole circuit reads
    21.98% before and 22.58% after at ss_cold (`signoff sim` of dc_point).
+   A scan of Xcgnd gave 1.37% at 0.5 pF a side and 3.9% at 1.0 pF in
+   wake_gm at ss_cold, while the loop needs about 2 pF with the node alone,
+   and the sense pair's degeneration alone reached only 40 degrees at
+   1 MOhm. After the front end's 1.4 scaling (3.36 pF a side, the sensing
+   side scaled with the loads) stab_cmfb reads 54.5 degrees at ff_hot and
+   wake_gm 7.41% at ss_cold and 3.23% at ss_hot, so gm_wake_settling stands
+   in signoff/pending until the Gm cell regulates through the boost.
 
 Active power averaged while the front end settled
    The power bench averaged the supply over the four samples after the
