@@ -1,6 +1,6 @@
 # Eupnix
 
-Eupnix is the recording channel of a duty-cycled sensor hub on SKY130: a second-order continuous-time delta-sigma modulator that digitizes a 400 mVpp differential sensor signal in a 10 kHz band at 1.28 MHz from a single 1.62 to 1.98 V supply. A source-degenerated, gain-boosted Gm-C integrator takes the full input with no gain stage ahead of it, because its transconductance is set by a poly resistor (Gm = 1/R_S, R_S = 200 kOhm). A 4-bit switched-capacitor DAC returns charge to the integrating capacitor, and a 4-bit noise-shaping SAR, whose own quantization error is shaped by 1 - z^-1, closes the loop. A constant-gm bias generator feeds every block and turns everything off in power-down. The switch phases and the SAR are SystemVerilog, mapped to sky130_fd_sc_hd.
+Eupnix is the recording channel of a duty-cycled sensor hub on SKY130: a second-order continuous-time delta-sigma modulator that digitizes a 400 mVpp differential sensor signal in a 10 kHz band at 1.28 MHz from a single 1.62 to 1.98 V supply. A source-degenerated, gain-boosted Gm-C integrator takes the full input with no gain stage ahead of it, because its transconductance is set by a poly resistor (Gm = 1/R_S, R_S = 142.9 kOhm). A 4-bit switched-capacitor DAC returns charge to the integrating capacitor, and a 4-bit noise-shaping SAR, whose own quantization error is shaped by 1 - z^-1, closes the loop. A constant-gm bias generator feeds every block and turns everything off in power-down. The switch phases and the SAR are SystemVerilog, mapped to sky130_fd_sc_hd.
 
 ```
  inp, inn ──► gm_core ──► integrating node (C_INT, cmfb) ──► nssar ──► code[3:0]
@@ -49,7 +49,7 @@ The noise estimate is the root sum of the front end's .noise, the feedback DAC's
 
 Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.998 at tt (0.984 to 1.006 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.5% (tt), 22.8% (ss_cold), 10.5% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 1.9 us to spare (23.08 us at ss_cold; 2.7 us before the clock of dc_transfer became a digital source, Design failures, Simulation cost).
 
-The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 100 fF DAC unit draws about 0.07% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md), 90% of the seeds reach 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
+The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 140 fF DAC unit draws about 0.06% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md), 90% of the seeds reach 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
 
 A digital correction of the feedback DAC's units, a term for each unit added to the code and fitted by Nelder-Mead on one record and judged on another (model/correction.py, `make correction`, model/correction_results.md), raises tt seeds 1 to 3 from 72.1 to 76.9 dB to 77.0 to 77.3 dB with the units in a fixed order, because each unit then marks one code level and the fit takes up the CDAC's level errors as well. Under the rotation that the logic uses it changes nothing.
 
@@ -79,7 +79,7 @@ After pd falls the bias generator runs boosted for 4 samples (the Gm cell's bias
 | gm_bias | netlist/gm_bias.spice | the Gm cell's bias levels (vbp, vpc, vbc, vcn) from ib_gm, and its power-down drive |
 | cmfb | netlist/cmfb.spice | degenerated PMOS cascode loads, common mode sensed by a differential-difference pair |
 | integrator | netlist/integrator.spice | gm_bias, gm_core, cmfb, C_INT and its reset switch |
-| dac_unit, dac | netlist/dac_unit.spice, netlist/dac.spice | 15 units of C_u,eff = 100 fF a side, precharged to vdd or vss and dumped into the integrating node, selected by data-weighted averaging |
+| dac_unit, dac | netlist/dac_unit.spice, netlist/dac.spice | 15 units of C_u,eff = 140 fF a side, precharged to vdd or vss and dumped into the integrating node, selected by data-weighted averaging |
 | sar_cdac, comparator, residue_ota, nssar | netlist/*.spice | binary CDAC with an attenuating capacitor, StrongARM with a second pair for the integrated residue, inverter-based residue integrator between current-fed rails with its own common-mode loop |
 | bias_gen | netlist/bias_gen.spice | beta multiplier on res_high_po with start-up, mirrors, vmid divider, wake-up boost, pd clamps |
 | eupnix | netlist/eupnix.spice | the analog blocks, with the logic's signals as ports |
@@ -100,10 +100,10 @@ model/loop.py steps the loop once a sample. With v the integrating node's differ
     v[n+1] = (1 - lambda) v[n] + w_in Q_in[n] + Q_DAC(y[n]) / C_sum
     C_sum = C_node + C_DAC + C_top,   lambda = (C_DAC + C_top + G_node T) / C_sum
     w_in = (13/16) / C_sum + (3/16) / (C_node + C_top),   Q_in = 2 T I(v_in)
-    y[n]: bit b is set when v[n] + w s[n-1] + offset + e[n,b] >= (sum of the steps already set) + step_b - step_3
-    s[n] = s[n-1] + g (v[n] - (sum of the set steps) + step_3)
+    y[n]: bit b is set when v[n] + n_top[n] + w s[n-1] + offset + e[n,b] >= (sum of the steps already set) + step_b - step_3
+    s[n] = s[n-1] + g (v[n] + n_top[n] - (sum of the set steps) + step_3) + n_share[n] - n_kept[n] + c n_kept[n-1]
 
-The charge of periods 1 to 3 arrives after the units have left the node, so it is shared with the node and the top plates alone (w_in). Q_DAC is the sum over the 15 units of each unit's charge precharged up or down, the units chosen as the logic chooses them. w is the weight of the comparator's residue pair against its CDAC pair, and e[n,b] the comparator's noise at each of the four decisions, drawn from the run's seed with the rms that the comparator noise bench prints. The front end's noise enters as seeded samples with the noise bench's input-referred density, and the DAC's and the sampling's kT/C as white noise of the in-band size that the noise bench prints. Every parameter comes from a block bench that the model's command runs at the same corner and seed through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with no cache:
+The charge of periods 1 to 3 arrives after the units have left the node, so it is shared with the node and the top plates alone (w_in). Q_DAC is the sum over the 15 units of each unit's charge precharged up or down, the units chosen as the logic chooses them. w is the weight of the comparator's residue pair against its CDAC pair, and e[n,b] the comparator's noise at each of the four decisions, drawn from the run's seed with the rms that the comparator noise bench prints. The front end's noise enters as seeded samples with the noise bench's input-referred density, and the DAC's and the sampling's kT/C as white noise of the in-band size that the noise bench prints. The quantizer's own sampled noise enters where it arises, each term a seeded draw with the rms that the noise bench prints: n_top, the top plates' sample, which the decisions and the residue see alike; n_share, the residue's sharing onto C_RS, carried into s; and n_kept, the charge that C_RS keeps as the integrate switches open, which is missing from s and of which the part c = C_RS / (C_top/2 + C_RS) returns with the next sample's sharing. The residue integrator's own noise while it holds reaches the decisions alone, so it is added to e[n,b], where the residue shapes it. Every parameter comes from a block bench that the model's command runs at the same corner and seed through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with no cache:
 
 | Parameter | Block bench | Printed as |
 |---|---|---|
@@ -114,6 +114,7 @@ The charge of periods 1 to 3 arrives after the units have left the node, so it i
 | CDAC bit steps, comparator offset, residue pair's weight w | benches/model_cdac.sp: bits switched on the floating top plates, then two ramps at the node, one after each of two residues has been integrated | step3_mv to step0_mv, offset_mv, residue_weight |
 | residue gain g | benches/residue.sp, after its common mode has settled | residue_gain |
 | front-end noise, sampled kT/C | benches/noise.sp | noise_density.txt, irn_dac_uvrms, irn_samp_uvrms |
+| quantizer's sampled noise n_top, n_share, n_kept, the returned part c, the residue integrator's noise while it holds | benches/noise.sp: a copy of nssar held in its sampling, sharing, integrate and hold states, .noise from 1 kHz to 100 GHz | quant_top_uv, quant_share_uv, quant_kept_uv, quant_carry, quant_hold_uv |
 | comparator noise, rms at the top plates | benches/comparator_noise.sp: .noise of the comparator held in its preamp phase, with model_sndr's noise alone | comparator_tint_ns, comparator_noise_uvrms |
 
 The residue pair's weight is measured through the quantizer's own switches. With the bits at 1000, so that the top plates hold the node, a residue of -30 mV and then one of +60 mV is sampled, shared and integrated with the logic's phase lengths, and after each the node is ramped from -96 to +96 mV at 2.9 mV a comparator period, with the comparator clocked during the ramps alone. The trip on each ramp is taken halfway between the last decision of 0 and the first of 1, with the integrated residue s read 5 ns before that decision. w is the trip's shift over the change of s, negated, and the offset is the trip at s = 0, negated. One ramp step over the 53 to 60 mV between the two residues reads w to within about 5%, which moves the in-band noise by less than 0.5 dB. In scratch copies of the deck at tt (ngspice, with the header and cells that `signoff sim` of the residue bench wrote, commit 681f326), the residue pair's gates on vmid read w = 0.000 and the pair crossed read -1.005, against 1.005 as drawn.
