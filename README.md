@@ -134,7 +134,7 @@ model_sndr (model/model_sndr.py) prints sndr_db for a 400 mVpp sine at 2031.25 H
 
 dc_transfer runs the model beside its transients, without noise or mismatch as they have none, from the transient's reset state: released at the same sample, with the pointer where the logic left it, over the same 128 averaged samples, and prints model_error_pct_fs (row 7). Its model codes go into each run's model_codes.txt.
 
-tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; the residue weight against the 6 dB that halving it costs in band, where the NS-SAR's own NTF is (1 - z^-1) / (1 - (1 - w) z^-1), and against a first-order loop without it; the comparator noise against the 6 dB that half a code step rms costs beside the step's own 1/12 code^2, and its draw from the seed; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it, and the model's SNDR must fall below the 66 dB of the project row sndr_typical, one nominal run at tt; in the CI run of commit ecb03f1, when the fault reran row (3), it fell to 44.79 to 46.13 dB over the four corners and four seeds.
+tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, which is a second-order loop with NTF (1 - z^-1)^2) against pydsm's simulateDSM, a port of the Delta-Sigma Toolbox, on the same input and 16 levels, with both spectra taken by the same code (SNDR within 1.5 dB, noise rising 40 dB a decade); one DAC unit 2% large under a fixed selection against the third harmonic that the step it makes predicts (within 1 dB), and its removal under data-weighted averaging; the residue weight against the 6 dB that halving it costs in band, where the NS-SAR's own NTF is (1 - z^-1) / (1 - (1 - w) z^-1), and against a first-order loop without it; the comparator noise against the 6 dB that half a code step rms costs beside the step's own 1/12 code^2, and its draw from the seed; the quantizer's top-plate noise and kept charge against the noise bench's referral, sigma (C_DAC + C_top) / (2 Gm T) a sample over sqrt(OSR) and the kept charge's part times 1 - c (within 10%), and the kept charge, returned whole, shaped to a fifth in band; and block figures that are missing, garbled or printed twice, which must fail. The planted fault tests/faults/cdac_bit2_short.patch leaves bit 2 of the CDAC one unit short on one side; model_cdac reads it, and the model's SNDR must fall below the 66 dB of the project row sndr_typical, one nominal run at tt; in the CI run of commit ecb03f1, when the fault reran row (3), it fell to 44.79 to 46.13 dB over the four corners and four seeds.
 
 ## Logic in simulation
 
