@@ -49,11 +49,11 @@ The noise estimate is the root sum of the front end's .noise, the feedback DAC's
 
 Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.998 at tt (0.984 to 1.006 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.5% (tt), 22.8% (ss_cold), 10.5% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 1.9 us to spare (23.08 us at ss_cold; 2.7 us before the clock of dc_transfer became a digital source, Design failures, Simulation cost).
 
-The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 140 fF DAC unit draws about 0.06% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md), 90% of the seeds reach 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
+The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 140 fF DAC unit draws about 0.06% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md, run on 2026-12-20 before the front end's 1.4 scaling and the quantizer's noise in the model, and not run since), 90% of the seeds reached 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
 
-A digital correction of the feedback DAC's units, a term for each unit added to the code and fitted by Nelder-Mead on one record and judged on another (model/correction.py, `make correction`, model/correction_results.md), raises tt seeds 1 to 3 from 72.1 to 76.9 dB to 77.0 to 77.3 dB with the units in a fixed order, because each unit then marks one code level and the fit takes up the CDAC's level errors as well. Under the rotation that the logic uses it changes nothing.
+On the model as it stood before the front end's 1.4 scaling, a digital correction of the feedback DAC's units, a term for each unit added to the code and fitted by Nelder-Mead on one record and judged on another (model/correction.py, `make correction`, model/correction_results.md), raises tt seeds 1 to 3 from 72.1 to 76.9 dB to 77.0 to 77.3 dB with the units in a fixed order, because each unit then marks one code level and the fit takes up the CDAC's level errors as well. Under the rotation that the logic uses it changes nothing.
 
-Crossed corners, outside CI: `make crossed` runs each block's shortest bench where process, supply, temperature and the passives pull apart (slow and cold at 1.98 V, fast and hot at 1.62 V, fast with resistors and capacitors high, slow with them low), and keeps its table in corners/crossed_results.md. On 2026-12-20 every row held at all four (SIGNOFF PASS, 16 CPU minutes). The closest were gm_linearity at 0.073% and noise at 22.55 uVrms, both at ff_hot_rc_high, and cmfb_stability at 48.2 degrees at ff_hot_lv; C_u,eff spans 87.2 to 114.3 fF there.
+Crossed corners, outside CI, not rerun since the front end's 1.4 scaling and the quantizer's changes: `make crossed` runs each block's shortest bench where process, supply, temperature and the passives pull apart (slow and cold at 1.98 V, fast and hot at 1.62 V, fast with resistors and capacitors high, slow with them low), and keeps its table in corners/crossed_results.md. On 2026-12-20 every row held at all four (SIGNOFF PASS, 16 CPU minutes). The closest were gm_linearity at 0.073% and noise at 22.55 uVrms, both at ff_hot_rc_high, and cmfb_stability at 48.2 degrees at ff_hot_lv; C_u,eff spans 87.2 to 114.3 fF there.
 
 ## Ports
 
