@@ -24,19 +24,22 @@ module eupnix_ctrl (
   localparam int BoostSamples = 4;
   localparam int ReadySamples = 32;
 
-  logic       clk_run;
-  logic       clk_sample;
-  logic [3:0] phase;
-  logic [3:0] phase_next;
-  logic       precharge;
-  logic       compare;
-  logic [5:0] samples;
-  logic       released;
-  logic       boosted;
-  logic [3:0] pointer;
-  logic [4:0] pointer_sum;
-  logic       wrapped;
-  logic [3:0] pointer_next;
+  logic        clk_run;
+  logic        clk_decode;
+  logic        clk_decide;
+  logic        clk_code;
+  logic        clk_count;
+  logic [3:0]  phase;
+  logic [15:0] period;
+  logic        precharge;
+  logic        compare;
+  logic [5:0]  samples;
+  logic        released;
+  logic        boosted;
+  logic [3:0]  pointer;
+  logic [4:0]  pointer_sum;
+  logic        wrapped;
+  logic [3:0]  pointer_next;
 
   // clock gated at the port, ahead of any buffer
   eupnix_clock_gate port_gate (
@@ -45,22 +48,53 @@ module eupnix_ctrl (
       .gclk(clk_run)
   );
 
-  // registers that change once a sample run on their own gated clock
-  eupnix_clock_gate sample_gate (
-      .clk(clk_run),
-      .enable(phase == 4'd7 || phase == 4'd15),
-      .gclk(clk_sample)
-  );
+  // phase counter, Gray coded so that one bit changes an edge
+  function automatic logic [3:0] gray(logic [3:0] count);
+    return count ^ (count >> 1);
+  endfunction
 
-  // phase counter
-  assign phase_next = phase + 4'd1;
+  function automatic logic [3:0] binary(logic [3:0] value);
+    for (int k = 2; k >= 0; k--) value[k] = value[k] ^ value[k+1];
+    return value;
+  endfunction
 
   always_ff @(posedge clk_run or posedge pd)
     if (pd) phase <= 4'd0;
-    else phase <= phase_next;
+    else phase <= gray(binary(phase) + 4'd1);
+
+  always_comb
+    for (int p = 0; p < 16; p++) period[p] = phase == gray(4'(p));
+
+  // every register but the phase counter is clocked only on the edges where it may change, so its
+  // next value below is written for those edges alone. The edge out of period 0 is among the
+  // decode edges because samp rises there after power-down.
+  eupnix_clock_gate decode_gate (
+      .clk(clk_run),
+      .enable(period[0] | period[3] | period[7] | period[8] | period[10] | period[13] | period[14] | period[15]),
+      .gclk(clk_decode)
+  );
+
+  eupnix_clock_gate decide_gate (
+      .clk(clk_run),
+      .enable(period[4] | period[5] | period[6] | period[7] | period[13]),
+      .gclk(clk_decide)
+  );
+
+  // the once-a-sample gates run from the decode clock, whose edges include theirs
+  eupnix_clock_gate code_gate (
+      .clk(clk_decode),
+      .enable(period[7]),
+      .gclk(clk_code)
+  );
+
+  eupnix_clock_gate count_gate (
+      .clk(clk_decode),
+      .enable(period[15]),
+      .gclk(clk_count)
+  );
 
   // phase decode, registered so that no switch sees a glitch
-  always_ff @(posedge clk_run or posedge pd)
+  always_ff @(posedge clk_decode or posedge pd)
     if (pd) begin
       samp      <= 1'b0;
       compare   <= 1'b0;
@@ -71,47 +105,46 @@ module eupnix_ctrl (
       precharge <= 1'b0;
       valid     <= 1'b0;
     end else begin
-      samp      <= phase_next <= 4'd3;
-      compare   <= phase_next >= 4'd4 && phase_next <= 4'd7;
-      rs        <= phase_next == 4'd9 || phase_next == 4'd10;
-      integ     <= phase_next >= 4'd11 && phase_next <= 4'd13;
-      rsttop    <= phase_next >= 4'd14;
-      dump      <= phase_next == 4'd15 || phase_next == 4'd0;
-      precharge <= phase_next >= 4'd8 && phase_next <= 4'd13;
-      valid     <= phase_next == 4'd8;
+      samp      <= period[15] | period[0];
+      compare   <= period[3];
+      rs        <= period[8];
+      integ     <= period[10];
+      rsttop    <= period[13] | period[14];
+      dump      <= period[14] | period[15];
+      precharge <= period[7] | period[8] | period[10];
+      valid     <= period[7];
     end
 
   // comparator strobe in the low half of each decision period
   assign cmpclk = compare & ~clk_run;
 
   // successive approximation, MSB first
-  always_ff @(posedge clk_run or posedge pd)
+  always_ff @(posedge clk_decide or posedge pd)
     if (pd) b <= 4'b1000;
     else
-      case (phase)
-        4'd4: b <= {cmp, 3'b100};
-        4'd5: b <= {b[3], cmp, 2'b10};
-        4'd6: b <= {b[3:2], cmp, 1'b1};
-        4'd7: b <= {b[3:1], cmp};
-        4'd13: b <= 4'b1000;
-        default: b <= b;
+      case (1'b1)
+        period[4]: b <= {cmp, 3'b100};
+        period[5]: b <= {b[3], cmp, 2'b10};
+        period[6]: b <= {b[3:2], cmp, 1'b1};
+        period[7]: b <= {b[3:1], cmp};
+        default: b <= 4'b1000;
       endcase
 
   // output code and the count of samples since power-down
-  always_ff @(posedge clk_sample or posedge pd)
+  always_ff @(posedge clk_code or posedge pd)
     if (pd) code <= 4'd0;
-    else if (phase == 4'd7) code <= {b[3:1], cmp};
+    else code <= {b[3:1], cmp};
 
-  always_ff @(posedge clk_sample or posedge pd)
+  always_ff @(posedge clk_count or posedge pd)
     if (pd) samples <= 6'd0;
-    else if (phase == 4'd15 && samples != ReadySamples[5:0]) samples <= samples + 6'd1;
+    else if (samples != ReadySamples[5:0]) samples <= samples + 6'd1;
 
-  always_ff @(posedge clk_sample or posedge pd)
+  always_ff @(posedge clk_count or posedge pd)
     if (pd) begin
       released <= 1'b0;
       boosted  <= 1'b0;
       ready    <= 1'b0;
-    end else if (phase == 4'd15) begin
+    end else begin
       released <= released | (samples == ResetSamples[5:0] - 6'd1);
       boosted  <= boosted | (samples == BoostSamples[5:0] - 6'd1);
       ready    <= ready | (samples == ReadySamples[5:0] - 6'd1);
@@ -127,9 +160,9 @@ module eupnix_ctrl (
 
   // the pointer moves after the precharge of periods 8 to 13 has used it, so
   // that each sample's run of units starts where the last one ended
-  always_ff @(posedge clk_sample or posedge pd)
+  always_ff @(posedge clk_count or posedge pd)
     if (pd) pointer <= 4'd0;
-    else if (phase == 4'd15) pointer <= pointer_next;
+    else pointer <= pointer_next;
 
   // unit k is up when k - 1 lies in the run from pointer to pointer_next, wrapped at 15
   always_comb

@@ -66,7 +66,17 @@ module logic_bench;
   int code_sum = 0;
   real error_sum = 0.0;
 
-  realtime sample_edge = -1.0;
+  // gated clocks and the periods whose first edge each one carries
+  localparam int Decode = 0;
+  localparam int Decide = 1;
+  localparam int Code = 2;
+  localparam int Count = 3;
+  localparam int GatedClocks = 4;
+
+  string gate_names[GatedClocks] = '{"clk_decode", "clk_decide", "clk_code", "clk_count"};
+  logic [15:0] gate_periods[GatedClocks] = '{
+      16'b1100_1011_0001_0011, 16'b0100_0001_1110_0000, 16'b0000_0001_0000_0000, 16'b0000_0000_0000_0001};
+  realtime gated_edge[GatedClocks] = '{-1.0, -1.0, -1.0, -1.0};
   int gate_leaks = 0;
 
   always begin
@@ -281,21 +291,34 @@ module logic_bench;
   // clock gates
   always @(posedge dut.clk_run) if (pd) gate_leaks++;
 
-  always @(posedge dut.clk_sample) begin
-    logic in_power_down;
-    in_power_down = pd;
-    sample_edge = $realtime;
+  // each gated clock fires on the edges into its own periods and on no other
+  always @(posedge dut.clk_decode) gated_edge[Decode] = $realtime;
+  always @(posedge dut.clk_decide) gated_edge[Decide] = $realtime;
+  always @(posedge dut.clk_code) gated_edge[Code] = $realtime;
+  always @(posedge dut.clk_count) gated_edge[Count] = $realtime;
+
+  always @(posedge dut.clk_run) begin
+    realtime edge_time;
+    edge_time = $realtime;
     #(Period / 8);
-    check(Gates, "clk_sample edge outside periods 7 and 15", !in_power_down && (period == 8 || period == 0), 1'b1);
+    if (!pd)
+      for (int gate = 0; gate < GatedClocks; gate++)
+        check(Gates, {gate_names[gate], " edge against the period it starts"}, gated_edge[gate] == edge_time,
+              gate_periods[gate][period]);
   end
 
-  always @(code)
-    if (!pd) begin
-      realtime changed;
-      changed = $realtime;
-      #(Period / 8);
-      check(Gates, "code change away from the sample edge", changed == sample_edge && period == 8, 1'b1);
-    end
+  // gated registers change on their own clock's edges alone
+  task automatic check_change(input int gate, input string what);
+    realtime changed;
+    changed = $realtime;
+    #(Period / 8);
+    check(Gates, {what, " change away from a ", gate_names[gate], " edge"}, changed == gated_edge[gate], 1'b1);
+  endtask
+
+  always @(samp, dut.compare, rs, integ, rsttop, dump, dut.precharge, valid) if (!pd) check_change(Decode, "decode");
+  always @(b) if (!pd) check_change(Decide, "b");
+  always @(code) if (!pd) check_change(Code, "code");
+  always @(dut.samples, dut.released, dut.boosted, ready, dut.pointer) if (!pd) check_change(Count, "count");
 
   // wait for period p of a sample at least n samples after release, 1/8 period into it
   task automatic wait_for(int n, int p);
