@@ -93,8 +93,8 @@ periods in which each control is high.
 The dump ends before the next sampling period starts, so the loop has no
 excess delay. code and valid change on the same rising edge of clk, and code
 then holds for the 16 periods up to the next valid. A host clocked by clk takes
-code at the rising edge at which it sees valid high. The registers that change
-once a sample run on their own gated clock.
+code at the rising edge at which it sees valid high. Every register but the
+phase counter runs on a clock gated to the edges where it may change.
 
 Operating modes
 ---------------

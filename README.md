@@ -140,7 +140,9 @@ tests/test_model.py checks the ideal loop (no loss, unit steps, residue gain 1, 
 
 The whole-circuit benches run eupnix_ctrl in two forms. dc_transfer runs the RTL in ngspice through d_cosim, built with Verilator by `make logic` (benches/include/logic_cosim.spice holds the bridges). There the clock reaches nothing but the logic, so it is a digital source (d_source, its edges written by dc_transfer.py at the times where a 1 ns analog edge would cross half the supply) straight into d_cosim, with no analog breakpoints in idle periods; pd and cmp enter through bridges at half the supply. pdown and power run the same RTL mapped to sky130_fd_sc_hd by Yosys (flow/synth.tcl) and written as a netlist of kit cells by tools/mapped_spice.py, so that its current is on transistors; the power bench also checks that both of its records give one valid a sample and codes that move, with ready low through the 16 samples on kit cells and rising at sample 32 in the 48 with the logic in d_cosim. `make logic` simulates the mapped netlist on the kit's unit-delay Verilog models against the RTL in Icarus, comparing every output twice a clock period over 200 samples with power-down asserted at several phases. The d_cosim wrapper (rtl/eupnix_ctrl_cosim.sv) has one input vector and two output vectors of 24 bits, because ngspice's Verilator shim tests output bits with a 32-bit shift; the build checks the port order that vlnggen wrote.
 
-The feedback DAC's units are rotated by data-weighted averaging, so their mismatch is shaped by 1 - z^-1. A pointer (0 to 14) selects the run of code units that starts at it, from period 8, and advances by the code, modulo 15, at the once-a-sample edge of period 15, after the units have been used; pd clears it. The mapped logic is 221 kit cells (142 before the rotation). dc_transfer reads every unit's precharge in its 128 averaged samples and prints the spread of their use counts (unit_use_spread_0 and _1, and the larger as unit_use_spread, which the project row dwa_unit_use holds at 1 or less).
+The feedback DAC's units are rotated by data-weighted averaging, so their mismatch is shaped by 1 - z^-1. A pointer (0 to 14) selects the run of code units that starts at it, from period 8, and advances by the code, modulo 15, at the once-a-sample edge of period 15, after the units have been used; pd clears it. The mapped logic is 213 kit cells, 5 of them clock gates (142 before the rotation).
+
+Every register but the phase counter runs on a clock gated to the edges where it may change: the eight registered phase decodes on the edges out of periods 0, 3, 7, 8, 10, 13, 14 and 15, the SAR register on those out of periods 4 to 7 and 13, and, from the decode clock, the code on the edge out of period 7 and the pointer and the sample count on the edge out of period 15. The phase counter is Gray coded so that one of its bits changes on each edge. At tt the logic drew 23.02 uW against 30.43 uW before the gates (`signoff sim signoff/eupnix.toml power --corner tt` of commit 0a7acba, schematic with gm_core and the kit cells extracted, before the front end's 1.4 scaling); the logic bench checks that each gated clock fires on exactly its edges and that each group changes on its own clock's edges alone. dc_transfer reads every unit's precharge in its 128 averaged samples and prints the spread of their use counts (unit_use_spread_0 and _1, and the larger as unit_use_spread, which the project row dwa_unit_use holds at 1 or less).
 
 ## Logic verification
 
