@@ -339,6 +339,17 @@ in signoff/pending.
      - noise: front end 18.88 uVrms at ss_hot and 16.13 at tt (`signoff
        sim` after the merge); signoff/gm_core.toml SIGNOFF PASS on the
        scaled layout; dynamic_range in signoff/pending
+   * - E13
+     - The logic drew 30.4 uW of the 89.4 uW active power at tt, mostly its
+       clock tree and the 16 registers clocked on every edge, though only the
+       phase counter needs every edge.
+     - costs power margin
+     - Every other register on a clock gated to the edges where it may
+       change (decodes, SAR register, code, and the pointer with the sample
+       count), and a Gray-coded phase counter.
+     - power (row (6)): logic 23.02 uW at tt before the front end's scaling
+       (`signoff sim` of power at tt, commit 0a7acba); logic_bench's clock
+       gate checks; `make logic` (MAPPED EQUAL); flow rows
    * - E14
      - The model fixed the comparator's residue pair at weight 1 and left out
        the comparator's noise, and no row read the residue bench's comparator
