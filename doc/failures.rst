@@ -374,6 +374,13 @@ Larger residue capacitors and the OTA's start
    current, which keeps the loop's time constants and start as before (95
    to 99 degrees, every decision right at every corner).
 
+Residue OTA at 1.5 uA
+   To bring active power toward 100 uW at tt, the residue OTA's tail was
+   cut from 2 to 1.5 uA with the rail source at eight units. The residue
+   gain fell to 0.93 at ss_cold and ss_hot, and the 1 mV decision of sample
+   0 went metastable at tt and ff_hot (`signoff sim` of residue at each
+   corner), so the OTA stays at 2 uA.
+
 Control logic in the simulator
 ------------------------------
 
