@@ -834,3 +834,15 @@ Residue weight from a ramp that missed its trip
    first decision of 1 lies outside it prints no weight. The same draws
    then read 1.033, 0.919 and 0.979 (ngspice runs of the bench with those
    runs' headers).
+
+Dynamic range under 78 dB at ss_hot
+   The stretch row needs the in-band noise under about 17.8 uVrms for the
+   400 mVpp sine's 141 mV rms. With the quantizer's noise counted and its
+   capacitors enlarged, but the front end as first sized, the model read
+   75.08 dB at ss_hot (`signoff sim` of model_sndr); the front end's 1.4
+   scaling brought it to 76.29 dB, with 77.98 dB at tt (CI run of commit
+   259c6c7), where row (1)'s estimate is 21.30 and 17.86 uVrms. The front end
+   is 18.88 uVrms of the 21.30 at ss_hot, so 78 dB there would take it to
+   about 15.2 uVrms, a further scaling of about 1.55 times that would add
+   some 28 uW to the 99.38 uW at tt and pass the 110 uW of row (6). The row
+   stays in signoff/pending.

@@ -11,43 +11,55 @@ Eupnix is the recording channel of a duty-cycled sensor hub on SKY130: a second-
 
 ## Results
 
-Every row of the specification at the typical corner and at its worst corner, from the CI run of commit fa91473 named below. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown and the stability benches) and in the power bench, whose cells include every kit cell, and from the kit's plain netlist in the other command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
+Every row of the specification at the typical corner and at its worst corner, from the CI run of commit 259c6c7 named below. gm_core is simulated from its extracted layout in every bench that contains it. The kit cells of the switch drivers and the mapped logic are simulated from the kit's extracted layout in the deck benches (noise, pdown and the stability benches) and in the power bench, whose cells include every kit cell, and from the kit's plain netlist in the other command benches (dc_transfer and the model's block benches), whose $SIGNOFF_NETLIST holds only the analog cells. The other blocks are schematics with junction areas and estimated wire loads. SNDR and dynamic range are from the model, its parameters from block benches at the same corner and seed.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical | 35 to 90 % FS | 47.61 | | met |
-| function_corners | 35 to 90 % FS | 47.61 | 39.60 (ss_hot) | met |
-| (1) noise, 10 Hz to 10 kHz, estimate | at most 25 uVrms | 19.26 | 22.63 (ss_hot) | met |
-| (2) gm_linearity | at most 0.1 % | 0.0036 | 0.058 (ff_hot) | met |
-| (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.024 | met |
-| (2) gm_linearity_core, gm_core alone | at most 0.1 % | 0.0038 | 0.067 (ss_cold) | met |
-| (3) sndr, model, 4 seeds at each corner | at least 66 dB | 72.57 to 76.98 | 71.58 (ss_hot, seed 2) | met |
-| (3) sndr_typical, model, nominal (project row) | at least 66 dB | 77.68 | | met |
-| (4) wakeup | at most 25 us | 22.30 | 23.08 (ss_cold) | met |
-| (5) pd_current, clock running | at most 2 uA | 0.321 | 0.500 (ff_hot) | met |
-| (6) active_power, after ready | at most 110 uW | 89.36 | | met |
-| (7) model_agreement | at most 0.3 % FS | 0.049 | 0.098 (ss_cold, ff_hot) | met |
-| dwa_unit_use, unit use spread (project row) | at most 1 | 0 | 1 | met |
+| function_typical | 35 to 90 % FS | 48.15 | | met |
+| function_corners | 35 to 90 % FS | 48.15 | 40.14 (ss_hot) | met |
+| (1) noise, 10 Hz to 10 kHz, estimate | at most 25 uVrms | 17.86 | 21.30 (ss_hot) | met |
+| (2) gm_linearity | at most 0.1 % | 0.0037 | 0.058 (ff_hot) | met |
+| (2) gm_linearity_mismatch, 8 seeds at tt | at most 0.1 % | | 0.025 | met |
+| (2) gm_linearity_core, gm_core alone | at most 0.1 % | 0.0039 | 0.068 (ss_cold) | met |
+| (3) sndr, model, 4 seeds at each corner | at least 66 dB | 73.24 to 77.51 | 72.30 (ss_hot, seed 2) | met |
+| (3) sndr_typical, model, nominal (project row) | at least 66 dB | 77.81 | | met |
+| (4) wakeup | at most 25 us | 22.30 | 22.30 (tt) | met |
+| (5) pd_current, clock running | at most 2 uA | 0.321 | 0.502 (ff_hot) | met |
+| (6) active_power, after ready | at most 110 uW | 99.38 | | met |
+| (7) model_agreement | at most 0.3 % FS | 0.098 | 0.098 (tt, ss_hot) | met |
+| dwa_unit_use, unit use spread (project row) | at most 1 | 1 | 1 | met |
 | quantizer_decisions, failed checks (project row) | 0 | 0 | 0 | met |
-| gm_loop_stability | at least 45 deg | 61.5 | 59.9 (ff_hot) | met |
-| cmfb_stability | at least 45 deg | 54.4 | 48.9 (ff_hot) | met |
-| ota_stability | at least 45 deg | 91.4 | 90.0 (ff_hot) | met |
-| ota_cm_stability (project row) | at least 45 deg | 108.6 | 82.8 (ff_hot) | met |
-| gm_wake_settling (project row) | at most 2 % | 0.42 | 1.65 (ss_cold) | met |
-| bias_startup | at most 5 us | 3.86 | 4.12 (ss_hot) | met |
+| gm_loop_stability | at least 45 deg | 60.4 | 58.8 (ff_hot) | met |
+| cmfb_stability, worst load state (node alone) | at least 45 deg | 59.6 | 54.5 (ff_hot) | met |
+| ota_stability | at least 45 deg | 92.2 | 91.4 (ff_hot) | met |
+| ota_cm_stability (project row) | at least 45 deg | 97.5 | 95.5 (ss_hot) | met |
+| gm_wake_settling (project row) | at most 2 % | 0.52 | 7.41 (ss_cold), 3.23 (ss_hot) | not met, in signoff/pending |
+| bias_startup | at most 5 us | 4.17 | 4.49 (ss_hot) | met |
 | logic_bench, failed checks | 0 | 0 | | met |
 | logic_reset, unknown outputs | 0 | 0 | | met |
-| flow_setup_slack | at least 0 ns | 1.659 | | met |
-| flow_hold_slack | at least 0 ns | 0.154 | | met |
+| flow_setup_slack | at least 0 ns | 0.922 | | met |
+| flow_hold_slack | at least 0 ns | 0.107 | | met |
 | flow_violations | 0 | 0 | | met |
 | pd_current_27c, clock stopped (stretch) | at most 0.1 uA | 0.0033 | 0.0138 (ff_hot at 27 C) | met |
-| dynamic_range, model (stretch) | at least 78 dB | 77.43 | 76.10 (ss_hot) | not met |
+| dynamic_range, model (stretch) | at least 78 dB | 77.98 | 76.29 (ss_hot) | not met |
 
-Run: the CI run of commit fa91473 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-21, on this 8-core machine with nothing else running), whose `signoff run signoff/eupnix.toml` and `signoff run signoff/gm_core.toml` both ended SIGNOFF PASS; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 41.85% FS at ss_cold and 56.20% at ff_hot, the plan's 56%. The active power is the running power after ready. The power bench runs 16 samples with the mapped logic on kit cells and, beside them, 48 samples of the same circuit with the logic in d_cosim; the first record's whole supply over samples 12 to 15 is moved by the analog part's change in the second from those samples to the 16 after ready (32 to 47). At tt the mapped record reads 89.34 uW, of which the logic draws 30.43, and the analog part changes by +0.03 uW to ready (the same figures in this run and in a `signoff sim signoff/eupnix.toml power --corner tt` before it, schematic with gm_core and the kit cells extracted). The analog part shows no settling trend after release, so the 0.89 uW that a 36-sample record on kit cells once read between the two four-sample windows was not the front end's settling (Design failures, Gm-C front end). The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
+Run: the CI run of commit 259c6c7 in a fresh clone with an empty HOME (`bash .ci/run`, exit 0, 2026-12-21, on this 8-core machine with nothing else running). `signoff run signoff/gm_core.toml` ended SIGNOFF PASS and `signoff run signoff/eupnix.toml` SIGNOFF OPEN, with gm_wake_settling its one failed row, which stands in signoff/pending; every planted fault was caught. The flow rows are timed at ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold). The span is 42.33% FS at ss_cold and 56.54% at ff_hot, the plan's 56%. The active power is the running power after ready. The power bench runs 16 samples with the mapped logic on kit cells and, beside them, 48 samples of the same circuit with the logic in d_cosim; the first record's whole supply over samples 12 to 15 is moved by the analog part's change in the second from those samples to the 16 after ready (32 to 47). At tt the mapped record reads 99.62 uW, of which the logic draws 23.08 and the analog part 76.54, and the analog part changes by -0.24 uW to ready. Against the CI run of fa91473 (89.36 uW, logic 30.43) the logic's gated clocks saved 7.4 uW and the analog part grew by 17.6 uW: the front end's 1.4 scaling with gm_bias's vbp and vcn branches, the larger DAC units and the residue OTA at 2 uA. The model's mean codes at +/-200 mV are within 0.016 code of the transistors' at every corner, and dc_transfer's unit use counts over the 128 averaged samples spread by at most one at every corner.
 
-The noise estimate is the root sum of the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T) and the quantizer's sampling kT/C. At ss_hot the parts are 22.32, 3.26 and 1.76 uVrms. The front end was sized toward 22 uVrms at ss_hot, a 10% margin, and reached 22.63; each further step traded Gm linearity or loop stability (Design failures, Gm-C front end).
+The noise estimate is the root sum of four parts: the front end's .noise, the feedback DAC's sampled charge noise (.noise of one unit in its precharge and dump states, referred to the input through Gm T), the sampling kT/C that the top plates bring back to the node, and the quantizer's own sampled noise. The last is what the top plates, C_RS and the residue integrator freeze as their switches open, from .noise of a copy of nssar held in its sampling, sharing and integrate states. It reaches the code unshaped by the NS-SAR, so it is referred to the input through the outer loop as (C_DAC + C_top) / (2 Gm T) a sample and over sqrt(OSR) in band, the charge that C_RS keeps taken at the part that the next sharing does not return. The residue integrator's own noise while it holds (0.49 mV at its output at tt) reaches the decisions alone and is shaped by the residue like the comparator's, so it enters the model and not this estimate. The front end was scaled 1.4 times (R_S 142.9 kOhm, every current, C_INT, the DAC unit and the cmfb loads with it) so that the whole estimate is at most 22.5 uVrms at ss_hot, 10% under the limit. The parts, from the noise bench of the CI run named above (schematic, gm_core extracted):
 
-Block figures, from the same run unless named: C_u,eff over a whole sample 100.21 fF at tt (87.1 to 114.4 fF over the corners, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.024% of a code step; quantizer residue gain 0.998 at tt (0.984 to 1.006 over the corners) with its common mode drifting by 0.07 mV a sample or less (`signoff sim` of residue); Gm 4.18 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are still 11.5% (tt), 22.8% (ss_cold), 10.5% (ss_hot) and 1.8% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), although the block bench wake_gm, with stand-in loads and no switching around it, settles within 2% at every corner. The block bench with +/-200 mV at its input still settles (0.61% at tt, 2.18% at ss_cold, from a scratch copy of wake_gm run by `signoff sim`). The cause, traced in a whole-circuit run at tt (Design failures, Gm-C front end), is the shunt gates' slow slewing after the boost, which leaves the cell in a second excursion at release; after six recorded attempts the item stands in signoff/pending. The wake-up row holds with 1.9 us to spare (23.08 us at ss_cold; 2.7 us before the clock of dc_transfer became a digital source, Design failures, Simulation cost).
+| Part, uVrms at the input | tt | ss_hot (worst) |
+|---|---|---|
+| front end | 16.13 | 18.88 |
+| feedback DAC | 2.02 | 2.76 |
+| sampling kT/C | 0.99 | 1.26 |
+| quantizer (top plates 133.5 / 127.2 uV, sharing 169.2 / 164.5 uV, kept charge 124.6 / 109.0 uV, at the residue integrator) | 7.33 | 9.37 |
+| row (1), root sum | 17.86 | 21.30 |
+
+With the quantizer's first sizes (C_RS of 36 units, C_INT,SAR of 48, the OTA at 1 uA) and the front end before its scaling, the quantizer's part was 10.13 uVrms at tt and 13.50 at ss_hot and the whole estimate 26.35 uVrms at ss_hot (Design failures, Quantizer).
+
+cmfb_stability is judged in each load state of a sample: the node alone (periods 4 to 14), with the quantizer's top plates (1 to 3), with the dumping DAC units (15) and with both (0). The node alone is the worst state at every corner, 59.6 degrees at tt and 54.5 at ff_hot (samp 62.1 and 57.1, dump 69.1 and 64.7, both 70.4 and 66.1), from the same run.
+
+Block figures, from the same run unless named: C_u,eff over a whole sample 139.99 fF at tt (121.9 fF at ff_hot to 159.3 fF at ss_cold, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.016% of a code step; quantizer residue gain 1.007 at tt (0.979 to 1.019 over the corners) with its common mode drifting by 0.02 mV a sample or less (`signoff sim` of residue); Gm 6.83 uS at tt and 5.86 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are 2.25% (tt), 10.85% (ss_cold), 0.25% (ss_hot) and 0.15% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), against 11.5%, 22.8%, 10.5% and 1.8% before the front end's scaling, in which gm_bias's vbp and vcn branches were scaled so that the bias lines wake as before. The block bench wake_gm reads 7.41% at ss_cold and 3.23% at ss_hot, because the common-mode capacitance that the common-mode loop now keeps on the node (3.36 pF a side) recovers slowly from the output copies' excursion after the boost (Design failures, Gm-C front end); both items stand in signoff/pending. The cause, traced in a whole-circuit run at tt, is that the Gm cell does not regulate through the boost, and its shunt gates slew slowly afterwards. The wake-up row holds with 2.7 us to spare (22.30 us at tt, 21.52 us at the other corners).
 
 The kit's cap_mim_m3_1, in the models that signoff loads, has a mismatch of 0.47% over the square root of the area in um^2 (sw_mm_cmim), so a 140 fF DAC unit draws about 0.06% and a 2.9 fF CDAC unit about 0.41%; the model's block benches read 0.03 to 0.05% between the DAC's units and CDAC steps up to 0.6% from their binary ratios. Over 20 seeds at tt and at ss_hot (`make model_sweep`, model/sweep_results.md, run on 2026-12-20 before the front end's 1.4 scaling and the quantizer's noise in the model, and not run since), 90% of the seeds reached 73.46 dB and 72.27 dB, at least the 6 dB above the row that the design review asks of the quantizer's CDAC, so the CDAC stays binary; with the units in a fixed order they reach 72.21 dB and 71.65 dB. The CDAC's steps at their binary ratios would give 76.61 dB and 75.47 dB. The design review (C1, C2) gives the figures.
 
@@ -87,7 +99,7 @@ After pd falls the bias generator runs boosted for 4 samples (the Gm cell's bias
 
 ## Layout
 
-gm_core is placed by layout/gm_core.tcl from the kit's device generators in Magic: the input pair as a common centroid (A B B A B A A B between dummies), R_S as ten interdigitated stripes with dummies, the shunt and mirror devices mirrored about the centre line, every device in its own guard ring, and one metal3 track per net joined by metal2 spines. `make layout` writes build/layout/gm_core.gds in a few seconds; `signoff run signoff/gm_core.toml` checks its DRC (KLayout and Magic), LVS and the extracted core's Gm flatness, and plants one fault in the centroid (one finger's drain on the other half), which LVS catches. The core is 92,862 um^2.
+gm_core is placed by layout/gm_core.tcl from the kit's device generators in Magic: the input pair as a common centroid (A B B A B A A B between dummies), R_S as ten interdigitated stripes with dummies, the shunt and mirror devices mirrored about the centre line, every device in its own guard ring, and one metal3 track per net joined by metal2 spines. `make layout` writes build/layout/gm_core.gds in a few seconds; `signoff run signoff/gm_core.toml` checks its DRC (KLayout and Magic), LVS and the extracted core's Gm flatness, and plants one fault in the centroid (one finger's drain on the other half), which LVS catches. The core is 95,390 um^2 with 3,217 fF of extracted wiring capacitance, after the front end's 1.4 scaling in the same floorplan (CI run of 259c6c7).
 
 ![gm_core layout](doc/gm_core_layout.png)
 
@@ -181,4 +193,4 @@ The logic on kit cells (pdown, power) cost about 55 s a sample with its layout e
 
 The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's and gm_alone's DC sweeps start every point from nodesets on the core's loop nodes. In the HSPICE compatibility that signoff's .spiceinit selects, ngspice solves every point of a DC sweep afresh from junction guesses, and from those the extracted core, whose transistors Magic writes with drain and source the other way round, converged only by gmin stepping. A gm_lin run now takes about 7 CPU s against 59 to 189 s, with gm_dev_pct within 6e-6 percentage points at every corner and seed (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. The CI run of commit fa91473 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-21, this 8-core machine with nothing else running) took 55.4 minutes and 394 CPU minutes (3321 s wall, 23,416 s user and 218 s system, as .ci/run printed them), with both configurations at SIGNOFF PASS; a second fresh-clone run, of commit 9d8176f, which only passes the window's ready count from power.py to its deck, gave the same value in every row and took 54.5 minutes and 386 CPU minutes (3271 s wall, 22,961 s user and 188 s system). In the first of the two, dc_transfer's transients took 247 CPU minutes (12.5 to 13.1 CPU s a sample) and its model blocks 7, the 20 runs of model_sndr 63, the power bench 39 (both of its records), and the rest, mostly pdown, gm_lin, the residue bench, the faults and the flow, about 38. dc_transfer's four runs set the wall time (49 minutes each, side by side), and the power bench, which started 17 minutes into the spec group, ran for 36 minutes. The earlier clean run, of commit ecb03f1 (2026-12-20), took 71.0 minutes and 445.5 CPU minutes, with model_sndr's block benches at 77.5 CPU minutes and the planted CDAC fault's 16 runs at 50.3, before the one-run row sndr_typical and gm_lin's nodesets. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, because dc_transfer's 1,152 whole-circuit samples alone cost about 247 CPU minutes, and the item stands in signoff/pending with its attempts.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. The CI run of commit 259c6c7 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-21, this 8-core machine with nothing else running) took 67.7 minutes and 433.7 CPU minutes (4062 s wall, 25,770 s user and 255 s system, as .ci/run printed them). dc_transfer's transients took 259 CPU minutes (12.9 to 13.9 CPU s a sample, up from 12.5 to 13.1 with the scaled front end's larger operating point) and its model blocks 8, the 20 runs of model_sndr 74 (the noise bench now also runs the quantizer's states), the power bench 50 (both of its records), and the rest, mostly pdown, gm_lin, the residue bench, the faults and the flow, about 43. Before the front end's scaling and the quantizer's noise, the CI run of commit fa91473 took 55.4 minutes and 394 CPU minutes (3321 s wall, 23,416 s user and 218 s system), with dc_transfer's transients at 247, model_sndr at 63 and the power bench at 39, and a second run, of commit 9d8176f, 54.5 minutes and 386 CPU minutes. The earlier clean run, of commit ecb03f1 (2026-12-20), took 71.0 minutes and 445.5 CPU minutes, with model_sndr's block benches at 77.5 CPU minutes and the planted CDAC fault's 16 runs at 50.3, before the one-run row sndr_typical and gm_lin's nodesets. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, because dc_transfer's 1,152 whole-circuit samples alone cost about 259 CPU minutes, and the item stands in signoff/pending with its attempts.
