@@ -309,10 +309,9 @@ in signoff/pending.
        the next sharing. C_RS three times and C_INT,SAR 84 units, the residue
        OTA at 2 uA with wider switches and doubled rail capacitors, and the
        front end scaled 1.4 times (E12).
-     - noise (row (1)); tests/test_model.py checks the referral against the
-       loop model; `signoff sim` of noise after the merge: quantizer 7.33
-       uVrms at tt and 9.37 at ss_hot, whole 17.86 and 21.31 (schematic,
-       gm_core extracted)
+     - noise (row (1)), CI run of 259c6c7: quantizer 7.33 uVrms at tt and
+       9.37 at ss_hot, whole 17.86 and 21.30 (schematic, gm_core extracted);
+       tests/test_model.py checks the referral against the loop model
    * - E2
      - stab_cmfb kept the DAC's and the top plates' stand-ins on the node at
        all times, while the floating C_INT carries no common mode and for
@@ -324,9 +323,9 @@ in signoff/pending.
        degeneration raised, the sensing side scaled with the loads. stab_cmfb
        runs the node alone, with the top plates, with the dumping units and
        with both, and prints the worst.
-     - cmfb_stability; tests/test_stability.py; `signoff sim` after the
-       merge: 54.5 degrees at ff_hot and 59.6 at tt, node alone (worst
-       state)
+     - cmfb_stability, CI run of 259c6c7: 54.5 degrees at ff_hot and 59.6
+       at tt, node alone (worst state); tests/test_stability.py. wake_gm's
+       gm_wake_settling now fails at ss_cold and ss_hot (signoff/pending)
    * - E12
      - The front end's noise (22.32 uVrms at ss_hot) is mostly its bias
        sources' and sinks' degeneration and transistors referred through
@@ -336,9 +335,9 @@ in signoff/pending.
        (R_S 142.9 kOhm), the cmfb loads seven units, C_INT, Xcgnd and the
        DAC unit (140 fF) 1.4 times, and gm_bias's vbp and vcn branches with
        them so that the bias lines wake as before.
-     - noise: front end 18.88 uVrms at ss_hot and 16.13 at tt (`signoff
-       sim` after the merge); signoff/gm_core.toml SIGNOFF PASS on the
-       scaled layout; dynamic_range in signoff/pending
+     - noise, CI run of 259c6c7: front end 18.88 uVrms at ss_hot and 16.13
+       at tt; signoff/gm_core.toml SIGNOFF PASS on the scaled layout; active
+       power 99.38 uW at tt; dynamic_range in signoff/pending
    * - E13
      - The logic drew 30.4 uW of the 89.4 uW active power at tt, mostly its
        clock tree and the 16 registers clocked on every edge, though only the
@@ -347,9 +346,9 @@ in signoff/pending.
      - Every other register on a clock gated to the edges where it may
        change (decodes, SAR register, code, and the pointer with the sample
        count), and a Gray-coded phase counter.
-     - power (row (6)): logic 23.02 uW at tt before the front end's scaling
-       (`signoff sim` of power at tt, commit 0a7acba); logic_bench's clock
-       gate checks; `make logic` (MAPPED EQUAL); flow rows
+     - power (row (6)), CI run of 259c6c7: logic 23.08 uW of 99.38 at tt;
+       logic_bench's clock gate checks; `make logic` (MAPPED EQUAL); flow
+       rows
    * - E14
      - The model fixed the comparator's residue pair at weight 1 and left out
        the comparator's noise, and no row read the residue bench's comparator
