@@ -32,8 +32,9 @@ in signoff/pending.
      - The charge-sharing loss of 0.13 lowers the loop gain to 0.885; with 5 fF
        of switched-plate parasitics the span at ss_hot fell to 35.0% FS.
      - costs margin
-     - C_u,eff is 100 fF including the switched plate's junctions and wiring;
-       the unit's MIM is sized against that total.
+     - C_u,eff (100 fF, 140 fF since the front end's 1.4 scaling) includes
+       the switched plate's junctions and wiring; the unit's MIM is sized
+       against that total.
      - dac_charge prints cu_eff_ff; function_corners
    * - R3
      - The logic's clock and leakage were left out of power-down, and a

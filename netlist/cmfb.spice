@@ -18,7 +18,7 @@ Xr_pcas vdd pcas_s vss sky130_fd_pr__res_high_po w=0.35 l=1025.03 $ 1000 kOhm
 Xmp_pcas vpc vpc pcas_s pcas_s sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ density of the load cascodes
 
 * differential difference pair, degenerated for range
-* 300 kOhm rather than 200 kOhm keeps the loop's crossover further below the load gates' pole (5 degrees more at ff_hot with the node alone)
+* degeneration raised by half keeps the loop's crossover further below the load gates' pole (5 degrees more at ff_hot with the node alone)
 Xmn_a1 sense outp a1s vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=4 ad=0.812 as=0.812 pd=5.98 ps=5.98 $ lvt keeps the tail in saturation at ss_cold
 Xr_a1 a1s taila vss sky130_fd_pr__res_high_po w=0.35 l=219.22 $ 214.3 kOhm
 Xmn_a2 vload vmid a2s vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=4 ad=0.812 as=0.812 pd=5.98 ps=5.98
