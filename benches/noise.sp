@@ -68,14 +68,12 @@ fqib 0 qib vib_sar_sense 1
 vqsamp_src qsamp_src 0 0
 vqrs_src qrs_src 0 0
 vqinteg_src qinteg_src 0 0
-vqrsttop_src qrsttop_src 0 0
 vqlow qlow 0 0
 vqhigh qhigh 0 {vdd}
 rqsamp qsamp_src qsamp 1k
 rqrs qrs_src qrs 1k
 rqinteg qinteg_src qinteg 1k
-rqrsttop qrsttop_src qrsttop 1k
-xq qin qin qsamp qhigh qlow qlow qlow qlow qrs qinteg qrsttop qlow qcmp qmid qib qlow vdd vss nssar
+xq qin qin qsamp qhigh qlow qlow qlow qlow qrs qinteg qlow qlow qcmp qmid qib qlow vdd vss nssar
 * 1 TOhm holds the floating plates and the residue integrator at their levels for the operating point;
 * their own noise above 1 kHz is under 0.1% of the kT/C that they bleed
 rqtopp xq.topp qmid 1e12

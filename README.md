@@ -57,7 +57,7 @@ The noise estimate is the root sum of four parts: the front end's .noise, the fe
 
 With the quantizer's first sizes (C_RS of 36 units, C_INT,SAR of 48, the OTA at 1 uA) and the front end before its scaling, the quantizer's part was 10.13 uVrms at tt and 13.50 at ss_hot and the whole estimate 26.35 uVrms at ss_hot (Design failures, Quantizer).
 
-cmfb_stability is judged in each load state of a sample: the node alone (periods 4 to 14), with the quantizer's top plates (1 to 3), with the dumping DAC units (15) and with both (0). The node alone is the worst state at every corner, 59.6 degrees at tt and 54.5 at ff_hot (samp 62.1 and 57.1, dump 69.1 and 64.7, both 70.4 and 66.1), from the same run.
+cmfb_stability is judged in each load state of a sample: the node alone (periods 4 to 14), with the quantizer's top plates (1 to 3), with the dumping DAC units (15) and with both (0). The node alone is the worst state at every corner, 59.6 degrees at tt and 54.5 at ff_hot (samp 62.1 and 57.1, dump 69.1 and 64.7, both 70.4 and 66.1), from the same run (schematic, gm_core extracted).
 
 Block figures, from the same run unless named: C_u,eff over a whole sample 139.99 fF at tt (121.9 fF at ff_hot to 159.3 fF at ss_cold, `signoff sim` of dac_charge), with the off-state leakage of the dump gates at most 0.016% of a code step; quantizer residue gain 1.007 at tt (0.979 to 1.019 over the corners) with its common mode drifting by 0.02 mV a sample or less (`signoff sim` of residue); Gm 6.83 uS at tt and 5.86 uS at ss_hot. In the whole circuit the Gm cell's source nodes and shunt gates are 2.25% (tt), 10.85% (ss_cold), 0.25% (ss_hot) and 0.15% (ff_hot) away from their running values when the integrators are released (dc_transfer's release_error_pct), against 11.5%, 22.8%, 10.5% and 1.8% before the front end's scaling, in which gm_bias's vbp and vcn branches were scaled so that the bias lines wake as before. The block bench wake_gm reads 7.41% at ss_cold and 3.23% at ss_hot, because the common-mode capacitance that the common-mode loop now keeps on the node (3.36 pF a side) recovers slowly from the output copies' excursion after the boost (Design failures, Gm-C front end); both items stand in signoff/pending. The cause, traced in a whole-circuit run at tt, is that the Gm cell does not regulate through the boost, and its shunt gates slew slowly afterwards. The wake-up row holds with 2.7 us to spare (22.30 us at tt, 21.52 us at the other corners).
 
