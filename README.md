@@ -193,4 +193,4 @@ The logic on kit cells (pdown, power) cost about 55 s a sample with its layout e
 
 The residue bench runs at trtol = 1 with steps of up to 1 ns, 4.5 to 6 times faster than at its former fixed 0.1 ns step, with residue_gain within 0.19% of a 0.05 ns reference at every corner. model_cdac keeps its 0.5 ns step, because coarser steps moved the comparator's trips, and now costs about 60 CPU s with the residue weight's two ramps. gm_lin's and gm_alone's DC sweeps start every point from nodesets on the core's loop nodes. In the HSPICE compatibility that signoff's .spiceinit selects, ngspice solves every point of a DC sweep afresh from junction guesses, and from those the extracted core, whose transistors Magic writes with drain and source the other way round, converged only by gmin stepping. A gm_lin run now takes about 7 CPU s against 59 to 189 s, with gm_dev_pct within 6e-6 percentage points at every corner and seed (Design failures, Simulation cost). The planted CDAC fault reruns the one-run row sndr_typical, one model run, where it reran row (3)'s sixteen.
 
-dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. The CI run of commit 259c6c7 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-21, this 8-core machine with nothing else running) took 67.7 minutes and 433.7 CPU minutes (4062 s wall, 25,770 s user and 255 s system, as .ci/run printed them). dc_transfer's transients took 259 CPU minutes (12.9 to 13.9 CPU s a sample, up from 12.5 to 13.1 with the scaled front end's larger operating point) and its model blocks 8, the 20 runs of model_sndr 74 (the noise bench now also runs the quantizer's states), the power bench 50 (both of its records), and the rest, mostly pdown, gm_lin, the residue bench, the faults and the flow, about 43. Before the front end's scaling and the quantizer's noise, the CI run of commit fa91473 took 55.4 minutes and 394 CPU minutes (3321 s wall, 23,416 s user and 218 s system), with dc_transfer's transients at 247, model_sndr at 63 and the power bench at 39, and a second run, of commit 9d8176f, 54.5 minutes and 386 CPU minutes. The earlier clean run, of commit ecb03f1 (2026-12-20), took 71.0 minutes and 445.5 CPU minutes, with model_sndr's block benches at 77.5 CPU minutes and the planted CDAC fault's 16 runs at 50.3, before the one-run row sndr_typical and gm_lin's nodesets. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, because dc_transfer's 1,152 whole-circuit samples alone cost about 259 CPU minutes, and the item stands in signoff/pending with its attempts.
+dc_transfer is two runs of 16 + 128 samples from power-down, started together, at -200 mV and +200 mV; the same runs give the span, the wake-up, the unit use and the Gm cell's error at release, and the model runs beside them. The CI run of commit 259c6c7 (fresh clone, empty HOME, `bash .ci/run`, exit 0, 2026-12-21, this 8-core machine with nothing else running) took 67.7 minutes and 433.7 CPU minutes (4062 s wall, 25,770 s user and 255 s system, as .ci/run printed them); a second fresh-clone run, of commit cf17a60, which only ties one unused control line of the noise bench's quantizer copy low, gave the same worst value in every row and took 73.8 minutes and 468.0 CPU minutes (4431 s wall, 27,806 s user and 274 s system). dc_transfer's transients took 259 CPU minutes (12.9 to 13.9 CPU s a sample, up from 12.5 to 13.1 with the scaled front end's larger operating point) and its model blocks 8, the 20 runs of model_sndr 74 (the noise bench now also runs the quantizer's states), the power bench 50 (both of its records), and the rest, mostly pdown, gm_lin, the residue bench, the faults and the flow, about 43. Before the front end's scaling and the quantizer's noise, the CI run of commit fa91473 took 55.4 minutes and 394 CPU minutes (3321 s wall, 23,416 s user and 218 s system), with dc_transfer's transients at 247, model_sndr at 63 and the power bench at 39, and a second run, of commit 9d8176f, 54.5 minutes and 386 CPU minutes. The earlier clean run, of commit ecb03f1 (2026-12-20), took 71.0 minutes and 445.5 CPU minutes, with model_sndr's block benches at 77.5 CPU minutes and the planted CDAC fault's 16 runs at 50.3, before the one-run row sndr_typical and gm_lin's nodesets. The project's kind of machine is specified with 2 cores and CI stops at 120 minutes, so the whole CI run must stay within 240 CPU minutes and aims at 30 minutes; neither is met, because dc_transfer's 1,152 whole-circuit samples alone cost about 259 CPU minutes, and the item stands in signoff/pending with its attempts.
